@@ -1,0 +1,23 @@
+# kagtune
+
+kagtune is a Tcl sizing tool and the block it proves: a continuously tunable,
+duty-cycled baseband all-pass phase shifter (kag_shifter) on SKY130
+low-threshold devices, with its own bias cell, laid out as one tile and signed
+off after extraction over corners and mismatch.
+
+## Tools needed
+
+ngspice, Magic, Netgen, KLayout with its Python module, xschem, tclsh 8.6 with
+tcllib, Python 3, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the
+project's sign-off command. Only a last line `SIGNOFF PASS` from `signoff run`
+is signed off. `SIGNOFF OPEN` means that every failing item stands in
+`signoff/pending` with its reason.
+
+## Commands
+
+| command     | what it runs                                                     |
+|-------------|------------------------------------------------------------------|
+| `make`      | the main job, from tables to `signoff run signoff/kagtune.toml`  |
+| `make test` | the tool's tests, the checks' tests and `signoff run`            |
+
+`.ci/run` installs what it uses and runs `make test`.
