@@ -11,7 +11,7 @@ signoff:
 test: test-tool test-checks signoff
 
 test-tool:
-	@fail=0; for t in tool/tests/*.test; do tclsh $$t || fail=1; done; exit $$fail
+	tclsh tool/tests/all.tcl
 
 test-checks:
 	sh tests/predict/run_tests.sh
