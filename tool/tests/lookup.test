@@ -280,4 +280,49 @@ test lookup-5.2 {at the table width, gm and ID agree with a direct .op within 3%
     hand_check 5
 } -result {1 1 1 1 1 1}
 
+# ------------------------------------------------------------------------------
+# Known pfet point
+# ------------------------------------------------------------------------------
+
+# Key and value lines of a point taken once from ngspice; comments skipped.
+proc known_point {path} {
+    set point [dict create]
+    foreach line [split [::kagtune::read_text $path] \n] {
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S+)$} $line -> key value]} {
+            error "$path: garbled line \"$line\""
+        }
+        dict set point $key $value
+    }
+    foreach key {device corner temp l w vgs vds vsb id gm gds} {
+        if {![dict exists $point $key]} {
+            error "$path: no $key"
+        }
+    }
+    return $point
+}
+
+# The table is read by magnitude, so the signed pfet bias is given as sizes.
+test lookup-6.1 {known pfet point: ID and gm within 5%, gds within 10% of a direct .op} -body {
+    set point [known_point [file join [file dirname $tool] tests cases lookup pfet_known_point.txt]]
+    set device [dict get $point device]
+    set bias [list -l [dict get $point l] -vds [expr {abs([dict get $point vds])}] \
+        -vsb [expr {abs([dict get $point vsb])}] -vgs [expr {abs([dict get $point vgs])}]]
+    set ask [list ::kagtune::lookup $device [dict get $point corner] [dict get $point temp]]
+    set id [expr {[{*}$ask ID_W {*}$bias -dir $tables] * [dict get $point w]}]
+    set gm [expr {[{*}$ask gm_id {*}$bias -dir $tables] * $id}]
+    set gds [expr {[{*}$ask gds_id {*}$bias -dir $tables] * $id}]
+    set verdicts {}
+    foreach quantity {id gm gds} value [list $id $gm $gds] limit {0.05 0.05 0.10} {
+        set reference [expr {abs([dict get $point $quantity])}]
+        set error [expr {abs($value - $reference) / $reference}]
+        puts [format "%s %s table %.4g op %.4g error %.2f%%" $device $quantity $value $reference \
+            [expr {100 * $error}]]
+        lappend verdicts $quantity [expr {$error <= $limit ? "within" : [format "off %.1f%%" [expr {100 * $error}]]}]
+    }
+    set verdicts
+} -result {id within gm within gds within}
+
 cleanupTests
