@@ -2,10 +2,30 @@
 # Makefile -- kagtune main job and tests
 # ==============================================================
 PYTHON_EXE ?= python3
+MAGIC      = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS      = kag_ota kag_eota
 
-all: signoff
+all: tables layouts signoff
 
-signoff:
+# tables
+tables:
+	tclsh tool/kagtune tables --corner tt --temp 27
+
+# netlists from schematics
+netlists:
+	sh xschem/netlist.sh $(CELLS)
+
+# layouts
+layouts: $(CELLS:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl layout/lib.tcl netlist/%.spice
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -n 30 $*.log; exit 1; }
+
+build/layout/kag_eota.mag: build/layout/kag_ota.mag
+
+# sign-off
+signoff: layouts
 	signoff run signoff/kagtune.toml
 
 test: test-tool test-checks signoff
@@ -17,4 +37,4 @@ test-checks:
 	sh tests/predict/run_tests.sh
 	@if [ -d tests/guard_ring ]; then $(PYTHON_EXE) -m unittest discover -s tests/guard_ring -v; fi
 
-.PHONY: all signoff test test-tool test-checks
+.PHONY: all tables netlists layouts signoff test test-tool test-checks
