@@ -1,0 +1,858 @@
+# ==============================================================
+# lib.tcl -- shared helpers for the kagtune layout generators
+# ==============================================================
+#
+# Coordinates are Magic internal units (0.005 um) unless a name ends in
+# _um. Rows are stacked bottom to top and centred on x = 0.
+
+namespace eval lib {
+    variable grid         0.005
+
+    # spacing and widths (um)
+    variable unit_gap     0.34
+    variable row_gap      0.40
+    variable res_gap      0.60
+    variable track_w      0.28
+    variable track_pitch  0.44
+    variable track_margin 0.18
+    variable column_w     0.34
+    variable via1_w       0.26
+    variable via2_w       0.28
+    variable tap_w        0.41
+    variable tap_li_w     0.33
+    variable tap_m1_w     0.37
+    variable tap_gap      0.40
+    variable well_margin  0.18
+    variable psd_well_gap 0.30
+    variable min_allc     0.26
+
+    variable top      ""
+    variable devices  {}
+    variable ports    {}
+    variable rows     {}
+    variable row
+    variable geom
+    variable columns  {}
+    variable features {}
+    variable ring     {}
+    variable ntap     {}
+    variable pnet     VSS
+    variable nnet     VDD
+}
+
+# ==============================================================
+# Units and shapes
+# ==============================================================
+
+proc lib::iu {um} {
+    return [expr {int(round($um / $::lib::grid))}]
+}
+
+proc lib::rect {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc lib::grow {r d} {
+    lassign $r x0 y0 x1 y1
+    return [list [expr {$x0 - $d}] [expr {$y0 - $d}] [expr {$x1 + $d}] [expr {$y1 + $d}]]
+}
+
+proc lib::union {a b} {
+    if {$a eq ""} {return $b}
+    if {$b eq ""} {return $a}
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    return [list [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] \
+                 [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]]
+}
+
+proc lib::least {values} {
+    return [tcl::mathfunc::min {*}$values]
+}
+
+proc lib::most {values} {
+    return [tcl::mathfunc::max {*}$values]
+}
+
+proc lib::overlaps {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    return [expr {$ax0 <= $bx1 && $bx0 <= $ax1 && $ay0 <= $by1 && $by0 <= $ay1}]
+}
+
+# Orientation names as Magic's getcell takes them
+proc lib::xform {r dx dy orient} {
+    switch -- $orient {
+        ""      {set m {1 0 0 1}}
+        h       {set m {-1 0 0 1}}
+        v       {set m {1 0 0 -1}}
+        90      {set m {0 1 -1 0}}
+        180     {set m {-1 0 0 -1}}
+        270     {set m {0 -1 1 0}}
+        default {error "unknown orientation '$orient'"}
+    }
+    lassign $m a b d e
+    lassign $r x0 y0 x1 y1
+    set ax [expr {$a * $x0 + $b * $y0 + $dx}]
+    set ay [expr {$d * $x0 + $e * $y0 + $dy}]
+    set bx [expr {$a * $x1 + $b * $y1 + $dx}]
+    set by [expr {$d * $x1 + $e * $y1 + $dy}]
+    return [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] \
+                 [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
+}
+
+# ==============================================================
+# Netlist
+# ==============================================================
+
+proc lib::number {text} {
+    if {![regexp -nocase {^([-+0-9.eE]+)(u?)$} $text -> value suffix]} {
+        error "unreadable value '$text'"
+    }
+    return [expr {double($value)}]
+}
+
+proc lib::read_subckt {path name} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+
+    set devices [dict create]
+    set ports {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set words [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $words 0]]
+        if {$key eq ".subckt"} {
+            if {[string equal -nocase [lindex $words 1] $name]} {
+                set inside 1
+                set ports [lrange $words 2 end]
+            }
+            continue
+        }
+        if {$key eq ".ends"} {
+            if {$inside} break
+            continue
+        }
+        if {!$inside || [string index $key 0] eq "."} continue
+
+        set nets {}
+        set params [dict create]
+        set tokens [regexp -all -inline {[^\s=]+='[^']*'|[^\s=]+=\{[^\}]*\}|[^\s=]+=\S+|\S+} $line]
+        foreach word [lrange $tokens 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $word -> k v]} {
+                dict set params [string tolower $k] $v
+            } else {
+                lappend nets $word
+            }
+        }
+        foreach k {m mult} {
+            if {[dict exists $params $k] && [lib::number [dict get $params $k]] != 1} {
+                error "[lindex $words 0]: $k other than 1 is not drawn"
+            }
+        }
+        set model [lindex $nets end]
+        dict set devices [lindex $words 0] \
+            [dict create model $model nets [lrange $nets 0 end-1] params $params]
+    }
+    if {!$inside} {error "subckt $name not found in $path"}
+    if {[dict size $devices] == 0} {error "subckt $name in $path holds no devices"}
+    return [list $ports $devices]
+}
+
+proc lib::device {name} {
+    if {![dict exists $::lib::devices $name]} {error "no instance $name in the netlist"}
+    return [dict get $::lib::devices $name]
+}
+
+proc lib::param {name key} {
+    set params [dict get [lib::device $name] params]
+    if {![dict exists $params $key]} {error "$name has no $key"}
+    return [lib::number [dict get $params $key]]
+}
+
+# ==============================================================
+# Device cells
+# ==============================================================
+
+proc lib::read_mag {path} {
+    set layers [dict create]
+    set layer ""
+    set handle [open $path]
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[string match "use *" $line]} {set layer ""}
+        if {$layer ne "" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend layers $layer [list $a $b $c $d]
+        }
+    }
+    close $handle
+    return $layers
+}
+
+proc lib::bbox_of {layers pattern} {
+    set box ""
+    dict for {layer rects} $layers {
+        if {![regexp $pattern $layer]} continue
+        foreach r $rects {set box [lib::union $box $r]}
+    }
+    return $box
+}
+
+proc lib::new_cell {name} {
+    file delete -force $name.mag
+    load $name -silent
+    box values 0 0 0 0
+}
+
+proc lib::short_number {value} {
+    return [string map {. p} [format %g $value]]
+}
+
+# One MOS unit from the kit's generator; gate contacts on one side
+proc lib::mos_cell {model w l nf side} {
+    variable geom
+    set tag [expr {[string match *pfet* $model] ? "p" : "n"}]
+    append tag [string map {sky130_fd_pr__ "" _01v8 "" nfet "" pfet ""} $model]
+    set name [format "kag_%s_w%s_l%s_f%d_%s" $tag [lib::short_number $w] \
+                  [lib::short_number $l] $nf [string index $side 0]]
+    if {[info exists geom($name)]} {return $name}
+
+    lib::new_cell $name
+    set params [dict merge [sky130::${model}_defaults] [dict create \
+        w $w l $l nf $nf m 1 guard 0 \
+        topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}] \
+        viasrc 100 viadrn 100 viagate 100 full_metal 1]]
+    sky130::${model}_draw $params
+    save $name
+
+    set layers [lib::read_mag $name.mag]
+    set stripes {}
+    set contacts {}
+    dict for {layer rects} $layers {
+        if {[regexp {^[np]diffc$} $layer]} {set contacts [concat $contacts $rects]}
+    }
+    set centres [dict create]
+    foreach r $contacts {
+        lassign $r x0 y0 x1 y1
+        set xc [expr {($x0 + $x1) / 2}]
+        set old [expr {[dict exists $centres $xc] ? [dict get $centres $xc] : ""}]
+        dict set centres $xc [lib::union $old $r]
+    }
+    # stripe metal as the kit's mcon draw makes it
+    foreach xc [lsort -integer [dict keys $centres]] {
+        lassign [dict get $centres $xc] x0 y0 x1 y1
+        lappend stripes [list [expr {$x0 - 6}] [expr {$y0 - 12}] [expr {$x1 + 6}] [expr {$y1 + 12}]]
+    }
+    set pads {}
+    if {[dict exists $layers polycont]} {
+        foreach r [dict get $layers polycont] {
+            lassign $r x0 y0 x1 y1
+            lappend pads [list [expr {$x0 - 12}] [expr {$y0 - 6}] [expr {$x1 + 12}] [expr {$y1 + 6}]]
+        }
+    }
+    if {[llength $stripes] != $nf + 1} {error "$name: found [llength $stripes] diffusion stripes"}
+    if {[llength $pads] != $nf} {error "$name: found [llength $pads] gate contacts"}
+    set geom($name) [dict create \
+        kind    mos \
+        diff    [lib::bbox_of $layers {^[np](diff|diffc|mos\w*|fet\w*)$}] \
+        solid   [lib::bbox_of $layers {^(?!checkpaint$|nwell$|pwell$)}] \
+        well    [lib::bbox_of $layers {^nwell$}] \
+        stripes $stripes \
+        pads    [lsort -index 0 -integer $pads] \
+        pfet    [string match *pfet* $model]]
+    return $name
+}
+
+proc lib::res_cell {model w l} {
+    variable geom
+    set name [format "kag_%s_l%s" [string map {sky130_fd_pr__ ""} $model] [lib::short_number $l]]
+    if {[info exists geom($name)]} {return $name}
+
+    lib::new_cell $name
+    set params [dict merge [sky130::${model}_defaults] [dict create \
+        w $w l $l m 1 nx 1 guard 0]]
+    sky130::${model}_draw $params
+    save $name
+
+    set layers [lib::read_mag $name.mag]
+    set terms {}
+    foreach head [dict get $layers xpolycontact] {
+        set pad ""
+        foreach r [dict get $layers metal1] {
+            if {[lib::overlaps $r $head]} {set pad [lib::union $pad $r]}
+        }
+        lappend terms $pad
+    }
+    if {[llength $terms] != 2} {error "$name: found [llength $terms] resistor heads"}
+    set geom($name) [dict create \
+        kind  res \
+        solid [lib::bbox_of $layers {^(?!checkpaint$|nwell$|pwell$)}] \
+        terms $terms]
+    return $name
+}
+
+# Finger width and fingers of one unit when an instance is split in count
+proc lib::unit_size {name count} {
+    set w  [lib::param $name w]
+    set nf [expr {int([lib::param $name nf])}]
+    for {set split 1} {($nf * $split) % $count != 0} {incr split} {}
+    set fw [expr {$w / $nf / $split}]
+    set fw [expr {round($fw / $::lib::grid) * $::lib::grid}]
+    if {abs($fw * $nf * $split - $w) > 0.01 * $w} {
+        error "$name: W=$w does not split into $count units on the grid"
+    }
+    if {$fw < 0.42} {error "$name: unit finger width $fw under 0.42 um"}
+    return [list $fw [expr {$nf * $split / $count}]]
+}
+
+# ==============================================================
+# Rows
+# ==============================================================
+
+proc lib::start {top netlist subckt} {
+    lassign [lib::read_subckt $netlist $subckt] ::lib::ports ::lib::devices
+    set ::lib::top $top
+    set ::lib::rows {}
+    set ::lib::columns {}
+    set ::lib::features {}
+    snap internal
+    drc off
+}
+
+# pattern: instance names, D for a dummy; sides: instance -> top|bottom
+proc lib::mos_row {name pattern sides tracks} {
+    variable row
+    lappend ::lib::rows $name
+    set row($name) [dict create kind mos pattern $pattern sides $sides tracks $tracks]
+}
+
+proc lib::res_row {name instance} {
+    variable row
+    lappend ::lib::rows $name
+    set row($name) [dict create kind res instance $instance]
+}
+
+proc lib::unit_counts {} {
+    variable row
+    set counts [dict create]
+    foreach name $::lib::rows {
+        if {[dict get $row($name) kind] ne "mos"} continue
+        foreach slot [dict get $row($name) pattern] {
+            if {$slot ne "D"} {dict incr counts $slot}
+        }
+    }
+    return $counts
+}
+
+# Cells for every slot, laid left to right from x = 0, diffusion bottom at y = 0
+proc lib::layout_mos_row {name counts} {
+    variable row
+    variable geom
+    set spec $row($name)
+    set pattern [dict get $spec pattern]
+    set sides [dict get $spec sides]
+    set n [llength $pattern]
+
+    set slots {}
+    for {set i 0} {$i < $n} {incr i} {
+        set dev [lindex $pattern $i]
+        set dummy [expr {$dev eq "D"}]
+        if {$dummy} {
+            set mate [lindex $pattern [expr {$i < $n / 2 ? $i + 1 : $i - 1}]]
+            if {$mate eq "D"} {error "row $name: a dummy needs a device beside it"}
+            lassign [lib::unit_size $mate [dict get $counts $mate]] fw nfu
+            set nfu 1
+            set side [dict get $sides $mate]
+            set ref $mate
+        } else {
+            lassign [lib::unit_size $dev [dict get $counts $dev]] fw nfu
+            if {![dict exists $sides $dev]} {error "row $name: no gate side for $dev"}
+            set side [dict get $sides $dev]
+            set ref $dev
+        }
+        set model [dict get [lib::device $ref] model]
+        set l [lib::param $ref l]
+        # short gates alternate their poly contacts in the kit, so
+        # such a unit is drawn as single fingers side by side
+        set cells {}
+        if {$l < $::lib::min_allc && $nfu > 1} {
+            for {set k 0} {$k < $nfu} {incr k} {
+                lappend cells [lib::mos_cell $model $fw $l 1 $side]
+            }
+        } else {
+            lappend cells [lib::mos_cell $model $fw $l $nfu $side]
+        }
+        lappend slots [dict create dev $dev dummy $dummy cells $cells \
+                           orient [expr {$i < $n / 2 ? "" : "h"}] \
+                           side $side left [expr {$i < $n / 2}]]
+    }
+
+    # x placement
+    set gap [lib::iu $::lib::unit_gap]
+    set cursor 0
+    set solid ""
+    set placed {}
+    foreach slot $slots {
+        foreach cell [dict get $slot cells] {
+            set g $geom($cell)
+            set orient [dict get $slot orient]
+            lassign [lib::xform [dict get $g solid] 0 0 $orient] sx0
+            lassign [dict get $g diff] dx0 dy0
+            set ox [expr {$cursor - $sx0}]
+            set oy [expr {-$dy0}]
+            set s [lib::xform [dict get $g solid] $ox $oy $orient]
+            set solid [lib::union $solid $s]
+            set cursor [expr {[lindex $s 2] + $gap}]
+            lappend placed [dict merge $slot [dict create cell $cell x $ox y $oy]]
+        }
+    }
+    dict set row($name) units $placed
+    dict set row($name) solid $solid
+    dict set row($name) pfet [dict get $geom([lindex [dict get [lindex $slots 0] cells] 0]) pfet]
+}
+
+proc lib::layout_res_row {name} {
+    variable row
+    variable geom
+    set inst [dict get $row($name) instance]
+    set dev [lib::device $inst]
+    set model [dict get $dev model]
+    set cell [lib::res_cell $model [dict get [sky130::${model}_defaults] w] [lib::param $inst l]]
+    # drawn along x
+    set s [lib::xform [dict get $geom($cell) solid] 0 0 90]
+    lassign $s x0 y0
+    set unit [dict create cell $cell orient 90 x [expr {-$x0}] y [expr {-$y0}] dev $inst dummy 0]
+    dict set row($name) units [list $unit]
+    dict set row($name) solid [lib::xform [dict get $geom($cell) solid] [expr {-$x0}] [expr {-$y0}] 90]
+    dict set row($name) pfet 0
+}
+
+# ==============================================================
+# Build: place rows, taps and wells
+# ==============================================================
+
+proc lib::build {pnet nnet} {
+    variable row
+    variable geom
+    set ::lib::pnet $pnet
+    set ::lib::nnet $nnet
+    set counts [lib::unit_counts]
+    foreach name $::lib::rows {
+        if {[dict get $row($name) kind] eq "mos"} {
+            lib::layout_mos_row $name $counts
+        } else {
+            lib::layout_res_row $name
+        }
+    }
+
+    # stack bottom to top, centred on x = 0
+    set y 0
+    set previous ""
+    set in_well 0
+    foreach name $::lib::rows {
+        lassign [dict get $row($name) solid] sx0 sy0 sx1 sy1
+        set pfet [dict get $row($name) pfet]
+        if {$in_well && !$pfet} {error "row $name: n-type rows must lie below the n-well rows"}
+        set in_well $pfet
+        if {$previous ne ""} {
+            set gap $::lib::row_gap
+            if {[dict get $row($name) kind] eq "res" || [dict get $row($previous) kind] eq "res"} {
+                set gap $::lib::res_gap
+            }
+            set y [expr {$y + [lib::iu $gap]}]
+        }
+        set dx [expr {-(($sx0 + $sx1) / 2)}]
+        set dy [expr {$y - $sy0}]
+        dict set row($name) dx $dx
+        dict set row($name) dy $dy
+        dict set row($name) solid [list [expr {$sx0 + $dx}] [expr {$sy0 + $dy}] \
+                                        [expr {$sx1 + $dx}] [expr {$sy1 + $dy}]]
+        set y [expr {$sy1 + $dy}]
+        set previous $name
+    }
+
+    lib::new_cell $::lib::top
+    foreach name $::lib::rows {lib::place_row $name}
+    lib::draw_taps
+}
+
+proc lib::place_row {name} {
+    variable row
+    variable geom
+    set dx [dict get $row($name) dx]
+    set dy [dict get $row($name) dy]
+    set units {}
+    foreach unit [dict get $row($name) units] {
+        set x [expr {[dict get $unit x] + $dx}]
+        set y [expr {[dict get $unit y] + $dy}]
+        set orient [dict get $unit orient]
+        set cell [dict get $unit cell]
+        box values 0 0 0 0
+        if {$orient eq ""} {
+            getcell $cell child 0 0 parent $x $y
+        } else {
+            getcell $cell child 0 0 parent $x $y $orient
+        }
+        set g $geom($cell)
+        dict set unit solid [lib::xform [dict get $g solid] $x $y $orient]
+        if {[dict get $g kind] eq "mos"} {
+            if {[dict get $unit dummy]} {
+                set nets {dummy dummy dummy dummy}
+            } else {
+                set nets [dict get [lib::device [dict get $unit dev]] nets]
+            }
+            set stripes {}
+            set k 0
+            foreach s [dict get $g stripes] {
+                lappend stripes [list [lindex $nets [expr {$k % 2 == 0 ? 0 : 2}]] \
+                                     [lib::xform $s $x $y $orient]]
+                incr k
+            }
+            set pads {}
+            foreach p [dict get $g pads] {lappend pads [lib::xform $p $x $y $orient]}
+            dict set unit stripes $stripes
+            dict set unit pads $pads
+            dict set unit gate [lindex $nets 1]
+            dict set unit well [expr {[dict get $g well] eq "" ? "" : [lib::xform [dict get $g well] $x $y $orient]}]
+        } else {
+            set terms {}
+            foreach t [dict get $g terms] {lappend terms [lib::xform $t $x $y $orient]}
+            set terms [lsort -integer -index 0 $terms]
+            set nets [dict get [lib::device [dict get $unit dev]] nets]
+            dict set unit terms [list [list [lindex $nets 0] [lindex $terms 0]] \
+                                      [list [lindex $nets 1] [lindex $terms 1]]]
+        }
+        lappend units $unit
+    }
+    dict set row($name) units $units
+}
+
+# Tap band along some sides of an outer box: diffusion, contacts, li, met1
+proc lib::tap_ring {x0 y0 x1 y1 kind sides} {
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
+    set w   [lib::iu $::lib::tap_w]
+    set li  [expr {([lib::iu $::lib::tap_w] - [lib::iu $::lib::tap_li_w]) / 2}]
+    set m1  [expr {([lib::iu $::lib::tap_w] - [lib::iu $::lib::tap_m1_w]) / 2}]
+    set ch  [expr {([lib::iu $::lib::tap_w] - [lib::iu 0.17]) / 2}]
+    set end [expr {$w + [lib::iu 0.17]}]
+    set bands {}
+    foreach side $sides {
+        switch -- $side {
+            n {set band [list $x0 [expr {$y1 - $w}] $x1 $y1]}
+            s {set band [list $x0 $y0 $x1 [expr {$y0 + $w}]]}
+            e {set band [list [expr {$x1 - $w}] $y0 $x1 $y1]}
+            w {set band [list $x0 $y0 [expr {$x0 + $w}] $y1]}
+        }
+        lassign $band bx0 by0 bx1 by1
+        lib::rect $diff {*}$band
+        if {$side in {n s}} {
+            lib::rect li  $bx0 [expr {$by0 + $li}] $bx1 [expr {$by1 - $li}]
+            lib::rect m1  $bx0 [expr {$by0 + $m1}] $bx1 [expr {$by1 - $m1}]
+            set cx0 [expr {$bx0 + $end}]
+            set cx1 [expr {$bx1 - $end}]
+            lib::rect $cont $cx0 [expr {$by0 + $ch}] $cx1 [expr {$by1 - $ch}]
+            lib::rect mcon  $cx0 [expr {$by0 + $ch}] $cx1 [expr {$by1 - $ch}]
+        } else {
+            lib::rect li  [expr {$bx0 + $li}] $by0 [expr {$bx1 - $li}] $by1
+            lib::rect m1  [expr {$bx0 + $m1}] $by0 [expr {$bx1 - $m1}] $by1
+            set cy0 [expr {$by0 + $end}]
+            set cy1 [expr {$by1 - $end}]
+            lib::rect $cont [expr {$bx0 + $ch}] $cy0 [expr {$bx1 - $ch}] $cy1
+            lib::rect mcon  [expr {$bx0 + $ch}] $cy0 [expr {$bx1 - $ch}] $cy1
+        }
+        lappend bands $side $band
+    }
+    return $bands
+}
+
+# Closed p-tap guard ring (tap, licon, li, met1) round an inner box
+proc lib::guard_ring {x0 y0 x1 y1 net} {
+    set w [lib::iu $::lib::tap_w]
+    set bands [lib::tap_ring [expr {$x0 - $w}] [expr {$y0 - $w}] \
+                   [expr {$x1 + $w}] [expr {$y1 + $w}] p {n s e w}]
+    dict for {side band} $bands {
+        lappend ::lib::features [dict create net $net layer m1 rect $band kind ring side $side]
+    }
+    return $bands
+}
+
+proc lib::draw_taps {} {
+    variable row
+    set gap  [lib::iu $::lib::tap_gap]
+    set w    [lib::iu $::lib::tap_w]
+    set well [lib::iu $::lib::well_margin]
+
+    # n-well rows: n-tap columns and top band
+    set pbox ""
+    set nbox ""
+    set wellbox ""
+    foreach name $::lib::rows {
+        if {[dict get $row($name) pfet]} {
+            set pbox [lib::union $pbox [dict get $row($name) solid]]
+            foreach unit [dict get $row($name) units] {
+                set wellbox [lib::union $wellbox [dict get $unit well]]
+            }
+        } else {
+            set nbox [lib::union $nbox [dict get $row($name) solid]]
+        }
+    }
+    set inner ""
+    if {$nbox ne ""} {set inner [lib::grow $nbox $gap]}
+    if {$pbox ne ""} {
+        lassign $pbox px0 py0 px1 py1
+        lassign $wellbox wx0 wy0 wx1 wy1
+        set tx0 [expr {$px0 - $gap - $w}]
+        set tx1 [expr {$px1 + $gap + $w}]
+        set ty0 [expr {$wy0 + $well}]
+        set ty1 [expr {$py1 + $gap + $w}]
+        set bands [lib::tap_ring $tx0 $ty0 $tx1 $ty1 n {n e w}]
+        dict for {side band} $bands {
+            lappend ::lib::features [dict create net $::lib::nnet layer m1 rect $band kind ntap side $side]
+        }
+        set nwell [list [expr {$tx0 - $well}] $wy0 [expr {$tx1 + $well}] [expr {$ty1 + $well}]]
+        lib::rect nwell {*}$nwell
+        set ::lib::ntap [list $tx0 $ty0 $tx1 $ty1]
+        set inner [lib::union $inner [lib::grow $nwell [lib::iu $::lib::psd_well_gap]]]
+    }
+    lassign $inner x0 y0 x1 y1
+    set ::lib::ring [lib::guard_ring $x0 $y0 $x1 $y1 $::lib::pnet]
+}
+
+# ==============================================================
+# Routing
+# ==============================================================
+
+# met1 takes the longer overlap along dir: v on stripes, h on straps
+proc lib::via1 {x y dir} {
+    set h [expr {[lib::iu $::lib::via1_w] / 2}]
+    set e [expr {$h + [lib::iu 0.05]}]
+    if {$dir eq "v"} {
+        lib::rect m1 [expr {$x - $h}] [expr {$y - $e}] [expr {$x + $h}] [expr {$y + $e}]
+    } else {
+        lib::rect m1 [expr {$x - $e}] [expr {$y - $h}] [expr {$x + $e}] [expr {$y + $h}]
+    }
+    lib::rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc lib::via2 {x y} {
+    set h [expr {[lib::iu $::lib::via2_w] / 2}]
+    lib::rect via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Vertical met3 column for a net at x offset from the centre (um)
+proc lib::column {net x_um} {
+    lappend ::lib::columns [list $net [lib::iu $x_um]]
+}
+
+# Rail sides a row ties to: p-tap ring or n-tap columns
+proc lib::rail_sides {name} {
+    variable row
+    set kind [expr {[dict get $row($name) pfet] ? "ntap" : "ring"}]
+    set sides {}
+    foreach f $::lib::features {
+        if {[dict get $f kind] eq $kind && [dict get $f side] in {e w}} {
+            lappend sides [dict get $f side] [dict get $f rect]
+        }
+    }
+    return $sides
+}
+
+proc lib::route {} {
+    variable row
+    set th [expr {[lib::iu $::lib::track_w] / 2}]
+    set ext [lib::iu 0.05]
+    set v1 [expr {[lib::iu $::lib::via1_w] / 2}]
+
+    foreach name $::lib::rows {
+        set units [dict get $row($name) units]
+        set rail [expr {[dict get $row($name) pfet] ? $::lib::nnet : $::lib::pnet}]
+
+        if {[dict get $row($name) kind] eq "res"} {
+            foreach t [dict get [lindex $units 0] terms] {
+                lassign $t net r
+                lappend ::lib::features [dict create net $net layer m1 rect $r kind term row $name]
+            }
+            continue
+        }
+
+        # gate straps
+        set straps [dict create]
+        foreach unit $units {
+            if {[dict get $unit dummy]} continue
+            foreach p [dict get $unit pads] {
+                set key [dict get $unit dev]
+                set old [expr {[dict exists $straps $key] ? [dict get $straps $key] : ""}]
+                dict set straps $key [lib::union $old $p]
+            }
+        }
+        dict for {dev r} $straps {
+            lib::rect m1 {*}$r
+            set net [lindex [dict get [lib::device $dev] nets] 1]
+            lappend ::lib::features [dict create net $net layer m1 rect $r kind strap row $name]
+        }
+
+        # track band common to every unit
+        set band0 -1e9
+        set band1 1e9
+        foreach unit $units {
+            if {[dict get $unit dummy]} continue
+            foreach s [dict get $unit stripes] {
+                lassign [lindex $s 1] sx0 sy0 sx1 sy1
+                set band0 [expr {max($band0, $sy0)}]
+                set band1 [expr {min($band1, $sy1)}]
+            }
+        }
+        set margin [lib::iu $::lib::track_margin]
+        set lo [expr {int($band0) + $margin}]
+        set hi [expr {int($band1) - $margin}]
+        set tracks [dict get $row($name) tracks]
+        set n [llength $tracks]
+        if {$n > 1} {
+            set pitch [expr {($hi - $lo) / ($n - 1)}]
+            if {$pitch < [lib::iu $::lib::track_pitch]} {
+                error "row $name: $n tracks do not fit over the diffusion (finger width too small)"
+            }
+        } else {
+            set pitch 0
+            set lo [expr {($lo + $hi) / 2}]
+        }
+
+        set rails [lib::rail_sides $name]
+        set i 0
+        foreach net $tracks {
+            set yc [expr {$lo + $i * $pitch}]
+            incr i
+            set xs {}
+            foreach unit $units {
+                if {[dict get $unit dummy]} continue
+                foreach s [dict get $unit stripes] {
+                    lassign $s snet r
+                    if {$snet eq $net} {
+                        set xc [expr {([lindex $r 0] + [lindex $r 2]) / 2}]
+                        lib::via1 $xc $yc v
+                        lappend xs $xc
+                    }
+                }
+            }
+            if {$net eq $rail} {
+                foreach {side r} $rails {
+                    set xc [expr {([lindex $r 0] + [lindex $r 2]) / 2}]
+                    lib::via1 $xc $yc v
+                    lappend xs $xc
+                }
+            }
+            if {[llength $xs] == 0} {error "row $name: no stripe on net $net"}
+            set r [list [expr {[lib::least $xs] - $v1 - $ext}] [expr {$yc - $th}] \
+                        [expr {[lib::most $xs] + $v1 + $ext}] [expr {$yc + $th}]]
+            lappend ::lib::features [dict create net $net layer m2 rect $r kind track row $name]
+        }
+        foreach unit $units {
+            if {![dict get $unit dummy]} {
+                foreach s [dict get $unit stripes] {
+                    if {[lindex $s 0] ni $tracks} {error "row $name: net [lindex $s 0] has no track"}
+                }
+            }
+        }
+
+        # dummies tied to the rail beside them
+        foreach unit $units {
+            if {![dict get $unit dummy]} continue
+            set box ""
+            foreach s [dict get $unit stripes] {set box [lib::union $box [lindex $s 1]]}
+            foreach p [dict get $unit pads] {set box [lib::union $box $p]}
+            lassign $box bx0 by0 bx1 by1
+            set side [expr {[dict get $unit left] ? "w" : "e"}]
+            set r [dict get $rails $side]
+            if {$side eq "w"} {
+                lib::rect m1 [expr {[lindex $r 2] - $ext}] $by0 $bx1 $by1
+            } else {
+                lib::rect m1 $bx0 $by0 [expr {[lindex $r 0] + $ext}] $by1
+            }
+        }
+    }
+
+    # met3 columns
+    set cw [expr {[lib::iu $::lib::column_w] / 2}]
+    set v2 [expr {[lib::iu $::lib::via2_w] / 2}]
+    foreach column $::lib::columns {
+        lassign $column net x
+        set ys {}
+        set updated {}
+        foreach f $::lib::features {
+            if {[dict get $f net] ne $net || [dict get $f kind] in {ring ntap}} {
+                lappend updated $f
+                continue
+            }
+            lassign [dict get $f rect] fx0 fy0 fx1 fy1
+            set yc [expr {($fy0 + $fy1) / 2}]
+            if {[dict get $f layer] eq "m2"} {
+                set fx0 [expr {min($fx0, $x - $v2 - $ext)}]
+                set fx1 [expr {max($fx1, $x + $v2 + $ext)}]
+                dict set f rect [list $fx0 $fy0 $fx1 $fy1]
+            } else {
+                set inset [expr {$v1 + $ext}]
+                set vx [expr {max($fx0 + $inset, min($fx1 - $inset, $x))}]
+                lib::via1 $vx $yc h
+                lib::rect m2 [expr {min($vx, $x) - $v2 - $ext}] [expr {$yc - $th}] \
+                             [expr {max($vx, $x) + $v2 + $ext}] [expr {$yc + $th}]
+            }
+            lib::via2 $x $yc
+            lappend ys $yc
+            lappend updated $f
+        }
+        set ::lib::features $updated
+        if {[llength $ys] < 2} {error "column $net reaches [llength $ys] shapes"}
+        lib::rect m3 [expr {$x - $cw}] [expr {[lib::least $ys] - $v2 - $ext}] \
+                     [expr {$x + $cw}] [expr {[lib::most $ys] + $v2 + $ext}]
+    }
+
+    foreach f $::lib::features {
+        if {[dict get $f kind] eq "track"} {lib::rect m2 {*}[dict get $f rect]}
+    }
+}
+
+# ==============================================================
+# Pins and output
+# ==============================================================
+
+proc lib::pins {} {
+    set index 1
+    foreach net $::lib::ports {
+        set best ""
+        foreach kind {track strap term ntap ring} {
+            foreach f $::lib::features {
+                if {[dict get $f net] eq $net && [dict get $f kind] eq $kind} {
+                    set best $f
+                    break
+                }
+            }
+            if {$best ne ""} break
+        }
+        if {$best eq ""} {error "port $net has no shape to label"}
+        lassign [dict get $best rect] x0 y0 x1 y1
+        set xc [expr {($x0 + $x1) / 2}]
+        set yc [expr {($y0 + $y1) / 2}]
+        set h [lib::iu 0.07]
+        box values [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
+        set layer [expr {[dict get $best layer] eq "m2" ? "metal2" : "metal1"}]
+        label $net c $layer
+        port make $index
+        incr index
+    }
+}
+
+proc lib::finish {} {
+    load $::lib::top
+    set outline ""
+    dict for {side band} $::lib::ring {set outline [lib::union $outline $band]}
+    lassign $outline x0 y0 x1 y1
+    puts [format "cell %s: %.2f x %.2f um" $::lib::top \
+              [expr {($x1 - $x0) * $::lib::grid}] [expr {($y1 - $y0) * $::lib::grid}]]
+    save $::lib::top
+}
