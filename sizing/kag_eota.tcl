@@ -1,0 +1,399 @@
+#!/usr/bin/env tclsh
+# ==============================================================
+# kag_eota.tcl -- sizes, bias plan, prediction and margins of kag_eota
+# ==============================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tool lib]
+package require kagtune
+
+set options [dict create --out [file join $root build sizing] --schematics 1 --margins 1]
+foreach {flag value} $argv {
+    if {![dict exists $options $flag]} {
+        puts stderr "kag_eota.tcl: unknown option $flag (known: [dict keys $options])"
+        exit 2
+    }
+    dict set options $flag $value
+}
+set out [dict get $options --out]
+file mkdir $out
+
+# --------------------------------------------------------------
+# Window
+# --------------------------------------------------------------
+
+# The typical span is wider than the 60 degree row so that the window
+# still holds it where R shifts with the corner.
+set span      80
+set vc_lo     0.60
+set vc_hi     0.85
+set vc_points 11
+set vdd       1.6
+lassign [::kagtune::arctan_r $span] r_lo_target r_hi_target
+
+# --------------------------------------------------------------
+# Sizes
+# --------------------------------------------------------------
+
+set ota_sizes {
+    M1  {W 8  L 0.5  nf 2}
+    M2  {W 8  L 0.5  nf 2}
+    M3  {W 8  L 0.5  nf 2}
+    M4  {W 8  L 0.5  nf 2}
+    M5  {W 16 L 0.35 nf 4}
+    M6  {W 16 L 0.35 nf 4}
+    M7  {W 16 L 0.35 nf 4}
+    M8  {W 16 L 0.35 nf 4}
+    M9  {W 4  L 1    nf 1}
+    M10 {W 4  L 1    nf 1}
+    M11 {W 16 L 0.15 nf 4}
+    RD  {L 3}
+}
+set eota_sizes {
+    RA   {L 10}
+    RB   {L 18.6}
+    MRS  {W 20 L 0.15 nf 4}
+    R1   {L 17}
+    R2   {L 11.8}
+    R3   {L 30}
+    R4   {L 27.25}
+    R5   {L 27.25}
+    R6   {L 27.25}
+    R7   {L 27.25}
+    MBS  {W 2  L 0.15 nf 1}
+    MPCB {W 3  L 0.35 nf 1}
+    MNCB {W 4  L 1    nf 1}
+    MNCS {W 2  L 0.15 nf 1}
+    MV   {W 2  L 1    nf 1}
+    RS   {L 16}
+    MVS  {W 4  L 0.15 nf 1}
+    MPV  {W 4  L 1    nf 1}
+    MPO  {W 4  L 1    nf 1}
+    MNB  {W 2  L 1    nf 1}
+    MNBS {W 4  L 0.15 nf 1}
+    MIP  {W 1  L 0.35 nf 1}
+    MIN  {W 1  L 0.15 nf 1}
+}
+
+proc size {sizes name key} {
+    return [dict get [dict get $sizes $name] $key]
+}
+
+# sizes into the schematics
+proc write_sizes {file sizes} {
+    dict for {name values} $sizes {
+        ::kagtune::xschem_set $file $name $values
+    }
+}
+if {[dict get $options --schematics]} {
+    write_sizes [file join $root xschem kag_ota.sch] $ota_sizes
+    set eota_sch [file join $root xschem kag_eota.sch]
+    if {[file exists $eota_sch]} {
+        write_sizes $eota_sch $eota_sizes
+    } else {
+        puts "note: $eota_sch is not drawn yet; its sizes stay in netlist/kag_eota.spice"
+    }
+}
+
+# --------------------------------------------------------------
+# Resistors
+# --------------------------------------------------------------
+
+# The kit's poly resistors carry head and width corrections, so their
+# values come from one ngspice run rather than a sheet figure.
+proc run_ngspice {folder deck} {
+    file mkdir $folder
+    set path [file join $folder deck.sp]
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+    set log [file join $folder ngspice.log]
+    if {[catch {exec ngspice -b $path 2> $log} text]} {
+        error "ngspice failed on $path (log $log): $text"
+    }
+    return $text
+}
+
+set lib [file join [::kagtune::pdk_root] sky130A libs.tech combined sky130.lib.spice]
+set resistors {RA RB R1 R2 R3 R4 RS RD}
+set deck "* resistor values\n.lib $lib tt\nVt T 0 1\n"
+set control ".control\nset num_threads=1\nop\n"
+foreach name $resistors {
+    set length [expr {$name eq "RD" ? [size $ota_sizes RD L] : [size $eota_sizes $name L]}]
+    append deck "X$name T N$name 0 sky130_fd_pr__res_high_po_0p69 L=$length mult=1\nV$name N$name 0 0\n"
+    append control "let r = 1/i(v$name)\necho \"res $name \$&r\"\n"
+}
+append deck "$control.endc\n.end\n"
+set text [run_ngspice [file join $out resistors] $deck]
+set ohms [dict create]
+foreach line [split $text \n] {
+    if {[regexp {^res (\S+) (\S+)} $line -> name value]} {
+        dict set ohms $name $value
+    }
+}
+foreach name $resistors {
+    if {![dict exists $ohms $name]} {
+        error "resistor $name: no value in [file join $out resistors deck.sp]"
+    }
+}
+set rconv [expr {1.0 / (1.0 / [dict get $ohms RA] + 1.0 / [dict get $ohms RB])}]
+set rd [dict get $ohms RD]
+set rs [dict get $ohms RS]
+
+# levels from the reference string
+set string_total [expr {[dict get $ohms R1] + [dict get $ohms R2] + [dict get $ohms R3] + 4 * [dict get $ohms R4]}]
+set xr   [expr {$vdd * 4 * [dict get $ohms R4] / $string_total}]
+set vcn1 [expr {$vdd * (1 - [dict get $ohms R1] / $string_total)}]
+set vcn2 [expr {$vdd * (1 - ([dict get $ohms R1] + [dict get $ohms R2]) / $string_total)}]
+set i_string [expr {$vdd / $string_total}]
+set i_divider [expr {$vdd / ([dict get $ohms RA] + [dict get $ohms RB])}]
+
+# --------------------------------------------------------------
+# Bias chain from the tables
+# --------------------------------------------------------------
+
+set corner tt
+set temp   27
+set nfet   nfet_01v8_lvt
+set pfet   pfet_01v8_lvt
+
+proc clamp {value low high} {
+    return [expr {min($high, max($low, $value))}]
+}
+
+# VGS of a device carrying current (pfet in magnitudes)
+proc vgs_for {device l w current vds vsb} {
+    return [::kagtune::lookup $device tt 27 vgs -l $l -vds [clamp $vds 0.05 1.6] \
+        -vsb [clamp $vsb 0 0.6] -id_w [expr {$current / $w}]]
+}
+proc gm_for {device l w current vds vsb} {
+    set gmid [::kagtune::lookup $device tt 27 gm_id -l $l -vds [clamp $vds 0.05 1.6] \
+        -vsb [clamp $vsb 0 0.6] -id_w [expr {$current / $w}]]
+    return [expr {$gmid * $current}]
+}
+proc id_at {device l w vgs vds vsb} {
+    return [expr {$w * [::kagtune::lookup $device tt 27 ID_W -l $l -vds [clamp $vds 0.05 1.6] \
+        -vsb [clamp $vsb 0 0.6] -vgs $vgs]}]
+}
+
+# reference current of the V-to-I: VC = VGS(MV) + I*RS, by bisection
+proc reference_current {vc} {
+    global eota_sizes rs vdd nfet pfet
+    set w [size $eota_sizes MV W]
+    set l [size $eota_sizes MV L]
+    set low 0.0
+    set high [expr {$vc / $rs}]
+    for {set step 0} {$step < 60} {incr step} {
+        set current [expr {($low + $high) / 2}]
+        set source [expr {$current * $rs}]
+        set vsg [vgs_for $pfet [size $eota_sizes MPV L] [size $eota_sizes MPV W] $current 0.6 0]
+        set drain [expr {$vdd - $vsg}]
+        set vgs [expr {$vc - $source}]
+        if {$vgs <= 0 || [id_at $nfet $l $w $vgs [expr {$drain - $source}] $source] < $current} {
+            set high $current
+        } else {
+            set low $current
+        }
+    }
+    return [list $current $vsg]
+}
+
+# one OTA at its tail current: gm of the inputs and its degenerated Gm
+proc ota_point {tail_device_current input_level} {
+    global ota_sizes rd nfet
+    set w [size $ota_sizes M1 W]
+    set l [size $ota_sizes M1 L]
+    set source 0.4
+    for {set step 0} {$step < 20} {incr step} {
+        set vgs [vgs_for $nfet $l $w $tail_device_current 0.3 $source]
+        set source [expr {$input_level - $vgs}]
+    }
+    set gm [gm_for $nfet $l $w $tail_device_current 0.3 $source]
+    set big_gm [expr {$gm / (1 + $gm * $rd / 2.0)}]
+    return [dict create vgs $vgs source $source gm $gm big_gm $big_gm]
+}
+
+set mirror_ratio [expr {double([size $ota_sizes M9 W]) / [size $eota_sizes MNB W]}]
+set points {}
+for {set index 0} {$index < $vc_points} {incr index} {
+    set vc [expr {$vc_lo + ($vc_hi - $vc_lo) * $index / ($vc_points - 1)}]
+    lassign [reference_current $vc] reference vsg_pv
+    set tail [expr {$reference * $mirror_ratio}]
+    set ota [ota_point $tail $xr]
+    set big_gm [dict get $ota big_gm]
+    set r [expr {1.0 / ($rconv * $big_gm * 4 * $big_gm)}]
+    set idd [expr {$i_string + $i_divider + 2 * $reference + 5 * 2 * $tail + $tail}]
+    lappend points [dict create vc $vc reference $reference tail $tail ota $ota r $r idd $idd]
+}
+set r_hi_predicted [dict get [lindex $points 0] r]
+set r_lo_predicted [dict get [lindex $points end] r]
+
+# --------------------------------------------------------------
+# Prediction for checks/predict
+# --------------------------------------------------------------
+
+# Device names follow the flat names of an .op on the cell: xdut.xo1.xm1.
+set handle [open [file join $out kag_eota.predicted.tsv] w]
+puts $handle "# written by sizing/kag_eota.tcl at tt, 27 C, $vdd V, VC = $vc_hi V"
+puts $handle "device\tquantity\tvalue"
+set top [lindex $points end]
+set tail [dict get $top tail]
+set reference [dict get $top reference]
+set ota [dict get $top ota]
+foreach copy {xo1 xo2 xo3 xo4 xo5} {
+    foreach device {xm1 xm2} {
+        puts $handle [format "xdut.%s.%s\tid\t%.4e" $copy $device $tail]
+        puts $handle [format "xdut.%s.%s\tgm\t%.4e" $copy $device [dict get $ota gm]]
+    }
+    foreach device {xm9 xm10} {
+        puts $handle [format "xdut.%s.%s\tid\t%.4e" $copy $device $tail]
+    }
+    puts $handle [format "xdut.%s.xm11\tid\t%.4e" $copy [expr {2 * $tail}]]
+}
+foreach device {xmv xmpv xmpo xmnb} {
+    puts $handle [format "xdut.%s\tid\t%.4e" $device $reference]
+}
+puts $handle [format "xdut.xmnb\tgm\t%.4e" [gm_for $nfet [size $eota_sizes MNB L] [size $eota_sizes MNB W] $reference 0.6 0]]
+puts $handle [format "xdut.xmncb\tid\t%.4e" $tail]
+puts $handle [format "xdut.xmrs\tid\t%.4e" $i_divider]
+puts $handle [format "xdut.xmbs\tid\t%.4e" $i_string]
+foreach point $points {
+    puts $handle [format "R@VC=%.3f\tr\t%.1f" [dict get $point vc] [dict get $point r]]
+}
+close $handle
+
+# --------------------------------------------------------------
+# Margins at the crossings
+# --------------------------------------------------------------
+
+set crossings {
+    {ss -40  1.52}
+    {ff 125  1.52}
+    {sf -40  1.52}
+    {fs 125  1.52}
+}
+set swing 0.216
+
+proc device_paths {} {
+    set paths {}
+    foreach copy {xo1 xo2} {
+        foreach device {xm1 xm2 xm3 xm4 xm9 xm10} {
+            lappend paths "xdut.$copy.$device" n
+        }
+        foreach device {xm5 xm6 xm7 xm8} {
+            lappend paths "xdut.$copy.$device" p
+        }
+    }
+    foreach {device kind} {xmv n xmnb n xmncb n xmpv p xmpo p xmpcb p} {
+        lappend paths "xdut.$device" $kind
+    }
+    return $paths
+}
+
+proc margin_deck {corner temp supply} {
+    global lib root vc_lo vc_hi swing
+    set ota [file join $root netlist kag_ota.spice]
+    set eota [file join $root netlist kag_eota.spice]
+    set deck "* kag_eota margins\n.lib $lib $corner\n.include $ota\n"
+    append deck [exec grep -v {^\.include} $eota] \n
+    append deck "XDUT VDD 0 X XR VC PD kag_eota\nVdd VDD 0 $supply\nVpd PD 0 0\nVc VC 0 $vc_lo\n"
+    append deck "Ex XD 0 XR 0 1\nVx X XD 0\n.control\nset num_threads=1\nset temp=$temp\n"
+    append deck "foreach vc $vc_lo $vc_hi\nforeach dx -$swing 0 $swing\n"
+    append deck "alter vc dc=\$vc\nalter vx dc=\$dx\nop\necho \"point \$vc \$dx\"\n"
+    foreach {path kind} [device_paths] {
+        set model [expr {$kind eq "n" ? "nfet_01v8_lvt" : "pfet_01v8_lvt"}]
+        set vector "@m.$path.msky130_fd_pr__$model"
+        append deck "let vds = $vector\[vds\]\nlet sat = $vector\[vdsat\]\n"
+        append deck "echo \"device $path \$&vds \$&sat\"\n"
+    }
+    append deck "destroy all\nend\nend\n.endc\n.end\n"
+    return $deck
+}
+
+set margin_rows {}
+if {[dict get $options --margins]} {
+    foreach crossing $crossings {
+        lassign $crossing corner_name temp_value supply
+        set text [run_ngspice [file join $out margins $corner_name$temp_value] \
+            [margin_deck $corner_name $temp_value $supply]]
+        set worst [dict create]
+        set point ""
+        foreach line [split $text \n] {
+            if {[regexp {^point (\S+) (\S+)} $line -> vc dx]} {
+                set point "$vc $dx"
+            } elseif {[regexp {^device (\S+) (\S+) (\S+)$} $line -> path vds sat]} {
+                if {![string is double -strict $vds] || ![string is double -strict $sat]} {
+                    error "margins at $crossing: unparsed line \"$line\""
+                }
+                set margin [expr {abs($vds) - abs($sat)}]
+                if {![dict exists $worst $path] || $margin < [lindex [dict get $worst $path] 0]} {
+                    dict set worst $path [list $margin $point]
+                }
+            }
+        }
+        if {[dict size $worst] != [llength [device_paths]] / 2} {
+            error "margins at $crossing: [dict size $worst] devices read, wanted [expr {[llength [device_paths]] / 2}]"
+        }
+        lappend margin_rows [list $crossing $worst]
+    }
+}
+
+# --------------------------------------------------------------
+# Report
+# --------------------------------------------------------------
+
+set report [open [file join $out kag_eota.md] w]
+puts $report "# kag_eota sizing report\n"
+puts $report "Written by sizing/kag_eota.tcl from the tt, 27 C tables and ngspice runs of netlist/kag_eota.spice.\n"
+puts $report "## 1. Window\n"
+puts $report "The arctan law for a typical span of $span degrees gives the targets below; the prediction is at tt, 27 C, $vdd V.\n"
+puts $report "| quantity | target | predicted |"
+puts $report "|---|---|---|"
+puts $report [format "| R at VC_hi = %.2f V (r_lo) | %.1f ohm | %.1f ohm |" $vc_hi $r_lo_target $r_lo_predicted]
+puts $report [format "| R at VC_lo = %.2f V (r_hi) | %.1f ohm | %.1f ohm |" $vc_lo $r_hi_target $r_hi_predicted]
+puts $report [format "| Rconv | | %.1f ohm |" $rconv]
+puts $report [format "| degeneration RD | | %.1f ohm |" $rd]
+puts $report [format "| XR, VCN1, VCN2 | | %.3f, %.3f, %.3f V |" $xr $vcn1 $vcn2]
+puts $report "\n## 2. Tuning curve\n"
+puts $report "Each point is predicted from the V-to-I, the tail mirror and the degenerated input pairs.\n"
+puts $report "| VC (V) | reference (uA) | tail device (uA) | gm input (uS) | Gm (uS) | R (ohm) | IDD (uA) |"
+puts $report "|---|---|---|---|---|---|---|"
+foreach point $points {
+    set ota [dict get $point ota]
+    puts $report [format "| %.3f | %.2f | %.2f | %.1f | %.1f | %.1f | %.1f |" [dict get $point vc] \
+        [expr {[dict get $point reference] * 1e6}] [expr {[dict get $point tail] * 1e6}] \
+        [expr {[dict get $ota gm] * 1e6}] [expr {[dict get $ota big_gm] * 1e6}] \
+        [dict get $point r] [expr {[dict get $point idd] * 1e6}]]
+}
+if {[llength $margin_rows] > 0} {
+    puts $report "\n## 3. Headroom at the crossings\n"
+    puts $report "The least VDS - VDSAT of each saturated device over VC_lo and VC_hi and X at X0 and X0 +- $swing V, from ngspice .op of the schematic netlist (switches are left out). The budget is 50 mV.\n"
+    set header "| device |"
+    set rule "|---|"
+    foreach row $margin_rows {
+        append header " [join [lindex $row 0] { }] |"
+        append rule "---|"
+    }
+    puts $report $header
+    puts $report $rule
+    set short 0
+    foreach {path kind} [device_paths] {
+        set line "| $path |"
+        foreach row $margin_rows {
+            lassign [dict get [lindex $row 1] $path] margin point
+            set mark [expr {$margin < 0.05 ? " (short)" : ""}]
+            if {$margin < 0.05} {
+                incr short
+            }
+            append line [format " %+.0f mV at %s%s |" [expr {$margin * 1000}] $point $mark]
+        }
+        puts $report $line
+    }
+    puts $report "\n$short entries are short of the 50 mV budget."
+}
+close $report
+file copy -force [file join $out kag_eota.md] [file join $root doc sizing_kag_eota.md]
+
+puts [format "r_lo_ohm = %.1f" $r_lo_predicted]
+puts [format "r_hi_ohm = %.1f" $r_hi_predicted]
+puts "report: [file join $out kag_eota.md]"
