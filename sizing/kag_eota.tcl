@@ -198,28 +198,31 @@ proc reference_current {vc} {
     return [list $current $vsg]
 }
 
-# one OTA at its tail current: gm of the inputs and its degenerated Gm
-proc ota_point {tail_device_current input_level} {
+# one OTA from the tail gate voltage: each tail device sees the source
+# level of its input device, not the diode's VDS, so its current is read
+# at that VDS rather than scaled by the width ratio
+proc ota_point {vgs_tail input_level} {
     global ota_sizes rd nfet
     set w [size $ota_sizes M1 W]
     set l [size $ota_sizes M1 L]
     set source 0.4
-    for {set step 0} {$step < 20} {incr step} {
-        set vgs [vgs_for $nfet $l $w $tail_device_current 0.3 $source]
-        set source [expr {$input_level - $vgs}]
+    for {set step 0} {$step < 30} {incr step} {
+        set tail [id_at $nfet [size $ota_sizes M9 L] [size $ota_sizes M9 W] $vgs_tail $source 0]
+        set vgs [vgs_for $nfet $l $w $tail 0.3 $source]
+        set source [expr {0.5 * $source + 0.5 * ($input_level - $vgs)}]
     }
-    set gm [gm_for $nfet $l $w $tail_device_current 0.3 $source]
+    set gm [gm_for $nfet $l $w $tail 0.3 $source]
     set big_gm [expr {$gm / (1 + $gm * $rd / 2.0)}]
-    return [dict create vgs $vgs source $source gm $gm big_gm $big_gm]
+    return [dict create vgs $vgs source $source gm $gm big_gm $big_gm tail $tail]
 }
 
-set mirror_ratio [expr {double([size $ota_sizes M9 W]) / [size $eota_sizes MNB W]}]
 set points {}
 for {set index 0} {$index < $vc_points} {incr index} {
     set vc [expr {$vc_lo + ($vc_hi - $vc_lo) * $index / ($vc_points - 1)}]
     lassign [reference_current $vc] reference vsg_pv
-    set tail [expr {$reference * $mirror_ratio}]
-    set ota [ota_point $tail $xr]
+    set vgs_tail [vgs_for $nfet [size $eota_sizes MNB L] [size $eota_sizes MNB W] $reference 0.7 0]
+    set ota [ota_point $vgs_tail $xr]
+    set tail [dict get $ota tail]
     set big_gm [dict get $ota big_gm]
     set r [expr {1.0 / ($rconv * $big_gm * 4 * $big_gm)}]
     set idd [expr {$i_string + $i_divider + 2 * $reference + 5 * 2 * $tail + $tail}]
