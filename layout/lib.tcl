@@ -1,10 +1,8 @@
 # ==============================================================
 # lib.tcl -- shared helpers for the kagtune layout generators
 # ==============================================================
-#
-# Coordinates are Magic internal units (0.005 um) unless a name ends in
-# _um. Rows are stacked bottom to top and centred on x = 0.
 
+# Shapes are in Magic internal units of 0.005 um, rows centred on x = 0
 namespace eval lib {
     variable grid         0.005
 
@@ -35,9 +33,10 @@ namespace eval lib {
     variable columns  {}
     variable features {}
     variable ring     {}
-    variable ntap     {}
     variable pnet     VSS
     variable nnet     VDD
+    variable with_ring 1
+    variable outline  {}
 }
 
 # ==============================================================
@@ -411,6 +410,36 @@ proc lib::layout_mos_row {name counts} {
             lappend placed [dict merge $slot [dict create cell $cell x $ox y $oy]]
         }
     }
+    # track band: stripe span common to every unit, grown on a side
+    # without gate contacts when the tracks need more height
+    set band0 -1000000
+    set band1 1000000
+    foreach unit $placed {
+        if {[dict get $unit dummy]} continue
+        foreach s [dict get $geom([dict get $unit cell]) stripes] {
+            lassign [lib::xform $s [dict get $unit x] [dict get $unit y] [dict get $unit orient]] sx0 sy0 sx1 sy1
+            set band0 [expr {max($band0, $sy0)}]
+            set band1 [expr {min($band1, $sy1)}]
+        }
+    }
+    set n [llength [dict get $spec tracks]]
+    set need [expr {($n - 1) * [lib::iu $::lib::track_pitch] + 2 * [lib::iu $::lib::track_margin]}]
+    set short [expr {$need - ($band1 - $band0)}]
+    if {$short > 0} {
+        set used [lsort -unique [dict values $sides]]
+        lassign $solid sx0 sy0 sx1 sy1
+        if {"top" ni $used} {
+            set band1 [expr {$band1 + $short}]
+            set solid [list $sx0 $sy0 $sx1 [expr {max($sy1, $band1)}]]
+        } elseif {"bottom" ni $used} {
+            set band0 [expr {$band0 - $short}]
+            set solid [list $sx0 [expr {min($sy0, $band0)}] $sx1 $sy1]
+        } else {
+            error [format "row %s: %d tracks need %.2f um of finger width, %.2f um drawn" \
+                       $name $n [expr {($need) * $::lib::grid}] [expr {($band1 - $band0) * $::lib::grid}]]
+        }
+    }
+    dict set row($name) band [list $band0 $band1]
     dict set row($name) units $placed
     dict set row($name) solid $solid
     dict set row($name) pfet [dict get $geom([lindex [dict get [lindex $slots 0] cells] 0]) pfet]
@@ -436,11 +465,14 @@ proc lib::layout_res_row {name} {
 # Build: place rows, taps and wells
 # ==============================================================
 
-proc lib::build {pnet nnet} {
+# ring 1: closed p-tap ring round the rows; ring 0: p-tap columns
+# beside the n-type rows, the caller draws its own ring
+proc lib::build {pnet nnet {ring 1}} {
     variable row
     variable geom
     set ::lib::pnet $pnet
     set ::lib::nnet $nnet
+    set ::lib::with_ring $ring
     set counts [lib::unit_counts]
     foreach name $::lib::rows {
         if {[dict get $row($name) kind] eq "mos"} {
@@ -617,11 +649,27 @@ proc lib::draw_taps {} {
         }
         set nwell [list [expr {$tx0 - $well}] $wy0 [expr {$tx1 + $well}] [expr {$ty1 + $well}]]
         lib::rect nwell {*}$nwell
-        set ::lib::ntap [list $tx0 $ty0 $tx1 $ty1]
         set inner [lib::union $inner [lib::grow $nwell [lib::iu $::lib::psd_well_gap]]]
     }
-    lassign $inner x0 y0 x1 y1
-    set ::lib::ring [lib::guard_ring $x0 $y0 $x1 $y1 $::lib::pnet]
+    if {$::lib::with_ring} {
+        lassign $inner x0 y0 x1 y1
+        set ::lib::ring [lib::guard_ring $x0 $y0 $x1 $y1 $::lib::pnet]
+        dict for {side band} $::lib::ring {set ::lib::outline [lib::union $::lib::outline $band]}
+        return
+    }
+
+    # p-tap columns beside the n-type rows
+    set ::lib::ring {}
+    set ::lib::outline ""
+    if {$nbox ne ""} {
+        lassign $nbox nx0 ny0 nx1 ny1
+        set bands [lib::tap_ring [expr {$nx0 - $gap - $w}] $ny0 [expr {$nx1 + $gap + $w}] $ny1 p {e w}]
+        dict for {side band} $bands {
+            lappend ::lib::features [dict create net $::lib::pnet layer m1 rect $band kind ptap side $side]
+            set ::lib::outline [lib::union $::lib::outline $band]
+        }
+    }
+    if {$pbox ne ""} {set ::lib::outline [lib::union $::lib::outline $nwell]}
 }
 
 # ==============================================================
@@ -650,10 +698,14 @@ proc lib::column {net x_um} {
     lappend ::lib::columns [list $net [lib::iu $x_um]]
 }
 
-# Rail sides a row ties to: p-tap ring or n-tap columns
+# Rail sides a row ties to: p-tap ring, p-tap or n-tap columns
 proc lib::rail_sides {name} {
     variable row
-    set kind [expr {[dict get $row($name) pfet] ? "ntap" : "ring"}]
+    if {[dict get $row($name) pfet]} {
+        set kind ntap
+    } else {
+        set kind [expr {$::lib::with_ring ? "ring" : "ptap"}]
+    }
     set sides {}
     foreach f $::lib::features {
         if {[dict get $f kind] eq $kind && [dict get $f side] in {e w}} {
@@ -697,27 +749,25 @@ proc lib::route {} {
             lappend ::lib::features [dict create net $net layer m1 rect $r kind strap row $name]
         }
 
-        # track band common to every unit
-        set band0 -1e9
-        set band1 1e9
+        # tracks over the diffusion, stripes lengthened into the band
+        lassign [dict get $row($name) band] band0 band1
+        set band0 [expr {$band0 + [dict get $row($name) dy]}]
+        set band1 [expr {$band1 + [dict get $row($name) dy]}]
         foreach unit $units {
             if {[dict get $unit dummy]} continue
             foreach s [dict get $unit stripes] {
                 lassign [lindex $s 1] sx0 sy0 sx1 sy1
-                set band0 [expr {max($band0, $sy0)}]
-                set band1 [expr {min($band1, $sy1)}]
+                if {$sy0 > $band0} {lib::rect m1 $sx0 $band0 $sx1 $sy0}
+                if {$sy1 < $band1} {lib::rect m1 $sx0 $sy1 $sx1 $band1}
             }
         }
         set margin [lib::iu $::lib::track_margin]
-        set lo [expr {int($band0) + $margin}]
-        set hi [expr {int($band1) - $margin}]
+        set lo [expr {$band0 + $margin}]
+        set hi [expr {$band1 - $margin}]
         set tracks [dict get $row($name) tracks]
         set n [llength $tracks]
         if {$n > 1} {
             set pitch [expr {($hi - $lo) / ($n - 1)}]
-            if {$pitch < [lib::iu $::lib::track_pitch]} {
-                error "row $name: $n tracks do not fit over the diffusion (finger width too small)"
-            }
         } else {
             set pitch 0
             set lo [expr {($lo + $hi) / 2}]
@@ -785,7 +835,7 @@ proc lib::route {} {
         set ys {}
         set updated {}
         foreach f $::lib::features {
-            if {[dict get $f net] ne $net || [dict get $f kind] in {ring ntap}} {
+            if {[dict get $f net] ne $net || [dict get $f kind] in {ring ntap ptap}} {
                 lappend updated $f
                 continue
             }
@@ -825,7 +875,7 @@ proc lib::pins {} {
     set index 1
     foreach net $::lib::ports {
         set best ""
-        foreach kind {track strap term ntap ring} {
+        foreach kind {track strap term ntap ptap ring} {
             foreach f $::lib::features {
                 if {[dict get $f net] eq $net && [dict get $f kind] eq $kind} {
                     set best $f
@@ -835,23 +885,75 @@ proc lib::pins {} {
             if {$best ne ""} break
         }
         if {$best eq ""} {error "port $net has no shape to label"}
-        lassign [dict get $best rect] x0 y0 x1 y1
-        set xc [expr {($x0 + $x1) / 2}]
-        set yc [expr {($y0 + $y1) / 2}]
-        set h [lib::iu 0.07]
-        box values [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
         set layer [expr {[dict get $best layer] eq "m2" ? "metal2" : "metal1"}]
-        label $net c $layer
-        port make $index
+        lib::pin $net $layer [dict get $best rect] $index
         incr index
+    }
+}
+
+# Port label at the centre of a shape
+proc lib::pin {net layer r index} {
+    lassign $r x0 y0 x1 y1
+    set xc [expr {($x0 + $x1) / 2}]
+    set yc [expr {($y0 + $y1) / 2}]
+    set h [lib::iu 0.07]
+    box values [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
+    label $net c $layer
+    port make $index
+}
+
+# Port labels of a saved cell: net -> {layer rect}
+proc lib::read_pins {path} {
+    set pins [dict create]
+    set handle [open $path]
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> layer a b c d net]} {
+            dict set pins $net [list $layer [list $a $b $c $d]]
+        }
+    }
+    close $handle
+    return $pins
+}
+
+# Subcell at a position, origin at (x, y); returns its bounding box
+proc lib::place_cell {cell x y {orient ""}} {
+    box values 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent $x $y
+    } else {
+        getcell $cell child 0 0 parent $x $y $orient
+    }
+    return [box values]
+}
+
+# Straight wire of a given width between two points on one axis
+proc lib::wire {layer x0 y0 x1 y1 width_um} {
+    set h [expr {[lib::iu $width_um] / 2}]
+    if {$y0 == $y1} {
+        lib::rect $layer [expr {min($x0, $x1) - $h}] [expr {$y0 - $h}] [expr {max($x0, $x1) + $h}] [expr {$y0 + $h}]
+    } elseif {$x0 == $x1} {
+        lib::rect $layer [expr {$x0 - $h}] [expr {min($y0, $y1) - $h}] [expr {$x0 + $h}] [expr {max($y0, $y1) + $h}]
+    } else {
+        error "wire on $layer is neither horizontal nor vertical"
+    }
+}
+
+# Via stack from met1 up to met2 or met3 at one point
+proc lib::via_stack {x y top {dir h}} {
+    lib::via1 $x $y $dir
+    set h [expr {[lib::iu $::lib::via2_w] / 2 + [lib::iu 0.05]}]
+    set t [expr {[lib::iu $::lib::track_w] / 2}]
+    lib::rect m2 [expr {$x - $h}] [expr {$y - $t}] [expr {$x + $h}] [expr {$y + $t}]
+    if {$top eq "m3"} {
+        lib::via2 $x $y
+        set c [expr {[lib::iu $::lib::column_w] / 2}]
+        lib::rect m3 [expr {$x - $c}] [expr {$y - $h}] [expr {$x + $c}] [expr {$y + $h}]
     }
 }
 
 proc lib::finish {} {
     load $::lib::top
-    set outline ""
-    dict for {side band} $::lib::ring {set outline [lib::union $outline $band]}
-    lassign $outline x0 y0 x1 y1
+    lassign $::lib::outline x0 y0 x1 y1
     puts [format "cell %s: %.2f x %.2f um" $::lib::top \
               [expr {($x1 - $x0) * $::lib::grid}] [expr {($y1 - $y0) * $::lib::grid}]]
     save $::lib::top
