@@ -297,8 +297,12 @@ proc margin_deck {corner temp supply} {
     global lib root vc_lo vc_hi swing
     set ota [file join $root netlist kag_ota.spice]
     set eota [file join $root netlist kag_eota.spice]
-    set deck "* kag_eota margins\n.lib $lib $corner\n.include $ota\n"
-    append deck [exec grep -v {^\.include} $eota] \n
+    set deck "* kag_eota margins\n.lib $lib $corner\n"
+    set cell [exec grep -v {^\.include} $eota]
+    append deck $cell \n
+    if {![regexp -line {^\.subckt kag_ota } $cell]} {
+        append deck [::kagtune::read_text $ota] \n
+    }
     append deck "XDUT VDD 0 X XR VC PD kag_eota\nVdd VDD 0 $supply\nVpd PD 0 0\nVc VC 0 $vc_lo\n"
     append deck "Ex XD 0 XR 0 1\nVx X XD 0\n.control\nset num_threads=1\nset temp=$temp\n"
     append deck "foreach vc $vc_lo $vc_hi\nforeach dx -$swing 0 $swing\n"

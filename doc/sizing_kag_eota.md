@@ -8,8 +8,8 @@ The arctan law for a typical span of 80 degrees gives the targets below; the pre
 
 | quantity | target | predicted |
 |---|---|---|
-| R at VC_hi = 0.85 V (r_lo) | 1484.3 ohm | 805.9 ohm |
-| R at VC_lo = 0.60 V (r_hi) | 6826.2 ohm | 5023.0 ohm |
+| R at VC_hi = 0.85 V (r_lo) | 1484.3 ohm | 844.2 ohm |
+| R at VC_lo = 0.60 V (r_hi) | 6826.2 ohm | 5393.6 ohm |
 | Rconv | | 3347.9 ohm |
 | degeneration RD | | 1938.6 ohm |
 | XR, VCN1, VCN2 | | 1.034, 1.435, 1.317 V |
@@ -20,17 +20,17 @@ Each point is predicted from the V-to-I, the tail mirror and the degenerated inp
 
 | VC (V) | reference (uA) | tail device (uA) | gm input (uS) | Gm (uS) | R (ohm) | IDD (uA) |
 |---|---|---|---|---|---|---|
-| 0.600 | 3.33 | 6.66 | 138.3 | 121.9 | 5023.0 | 209.4 |
-| 0.625 | 4.20 | 8.41 | 168.1 | 144.5 | 3574.6 | 230.4 |
-| 0.650 | 5.17 | 10.34 | 198.8 | 166.7 | 2688.3 | 253.6 |
-| 0.675 | 6.21 | 12.42 | 229.8 | 187.9 | 2114.6 | 278.6 |
-| 0.700 | 7.31 | 14.62 | 260.5 | 208.0 | 1725.8 | 305.0 |
-| 0.725 | 8.48 | 16.95 | 291.0 | 227.0 | 1449.3 | 332.9 |
-| 0.750 | 9.69 | 19.38 | 320.8 | 244.7 | 1247.0 | 362.0 |
-| 0.775 | 10.95 | 21.90 | 349.8 | 261.2 | 1094.3 | 392.3 |
-| 0.800 | 12.25 | 24.49 | 377.7 | 276.5 | 976.7 | 423.4 |
-| 0.825 | 13.58 | 27.17 | 405.4 | 291.0 | 881.7 | 455.5 |
-| 0.850 | 14.95 | 29.90 | 431.8 | 304.4 | 805.9 | 488.3 |
+| 0.600 | 3.33 | 6.35 | 132.8 | 117.7 | 5393.6 | 206.0 |
+| 0.625 | 4.20 | 8.03 | 161.8 | 139.9 | 3817.4 | 226.2 |
+| 0.650 | 5.17 | 9.88 | 191.7 | 161.6 | 2857.8 | 248.5 |
+| 0.675 | 6.21 | 11.87 | 221.9 | 182.6 | 2239.9 | 272.5 |
+| 0.700 | 7.31 | 13.98 | 251.9 | 202.4 | 1822.2 | 297.9 |
+| 0.725 | 8.48 | 16.20 | 281.5 | 221.2 | 1526.7 | 324.7 |
+| 0.750 | 9.69 | 18.51 | 310.3 | 238.6 | 1312.0 | 352.5 |
+| 0.775 | 10.95 | 20.91 | 338.5 | 254.9 | 1149.6 | 381.5 |
+| 0.800 | 12.25 | 23.38 | 366.1 | 270.2 | 1022.8 | 411.1 |
+| 0.825 | 13.58 | 25.90 | 392.7 | 284.4 | 923.1 | 441.6 |
+| 0.850 | 14.95 | 28.47 | 417.9 | 297.4 | 844.2 | 472.6 |
 
 ## 3. Headroom at the crossings
 
@@ -38,31 +38,31 @@ The least VDS - VDSAT of each saturated device over VC_lo and VC_hi and X at X0 
 
 | device | ss -40 1.52 | ff 125 1.52 | sf -40 1.52 | fs 125 1.52 |
 |---|---|---|---|---|
-| xdut.xo1.xm1 | +24 mV at 0.85 0.216 (short) | -44 mV at 0.85 0.216 (short) | -19 mV at 0.85 0.216 (short) | -36 mV at 0.85 0.216 (short) |
-| xdut.xo1.xm2 | +221 mV at 0.85 -0.216 | +127 mV at 0.85 -0.216 | +211 mV at 0.85 -0.216 | +145 mV at 0.85 -0.216 |
-| xdut.xo1.xm3 | +11 mV at 0.85 0.216 (short) | +269 mV at 0.85 0.216 | -87 mV at 0.85 0.216 (short) | +370 mV at 0.85 0.216 |
-| xdut.xo1.xm4 | +107 mV at 0.60 0.216 | -30 mV at 0.85 -0.216 (short) | +61 mV at 0.85 -0.216 | +48 mV at 0.85 -0.216 (short) |
-| xdut.xo1.xm9 | +50 mV at 0.85 -0.216 | +5 mV at 0.85 -0.216 (short) | +68 mV at 0.85 -0.216 | -14 mV at 0.85 -0.216 (short) |
-| xdut.xo1.xm10 | +91 mV at 0.85 -0.216 | +54 mV at 0.85 -0.216 | +118 mV at 0.85 -0.216 | +28 mV at 0.85 -0.216 (short) |
-| xdut.xo1.xm5 | +58 mV at 0.60 -0.216 | -315 mV at 0.85 -0.216 (short) | +143 mV at 0.60 -0.216 | -365 mV at 0.85 -0.216 (short) |
-| xdut.xo1.xm6 | +220 mV at 0.85 0.216 | -62 mV at 0.85 0.216 (short) | +196 mV at 0.85 0.216 | -55 mV at 0.85 0.216 (short) |
-| xdut.xo1.xm7 | -129 mV at 0.85 0.216 (short) | -194 mV at 0.85 0.216 (short) | -123 mV at 0.85 0.216 (short) | -217 mV at 0.85 0.216 (short) |
-| xdut.xo1.xm8 | -144 mV at 0.85 0.216 (short) | -196 mV at 0.85 0.216 (short) | -142 mV at 0.85 0.216 (short) | -210 mV at 0.85 0.216 (short) |
-| xdut.xo2.xm1 | +126 mV at 0.85 -0.216 | +55 mV at 0.85 -0.216 | +110 mV at 0.85 -0.216 | +68 mV at 0.85 -0.216 |
-| xdut.xo2.xm2 | +39 mV at 0.85 0.216 (short) | -73 mV at 0.85 0.216 (short) | +16 mV at 0.85 0.216 (short) | -58 mV at 0.85 0.216 (short) |
-| xdut.xo2.xm3 | +132 mV at 0.85 -0.216 | +394 mV at 0.85 -0.216 | +13 mV at 0.85 -0.216 (short) | +509 mV at 0.85 -0.216 |
-| xdut.xo2.xm4 | +117 mV at 0.60 -0.216 | -20 mV at 0.60 -0.216 (short) | +75 mV at 0.60 -0.216 | +27 mV at 0.60 -0.216 (short) |
-| xdut.xo2.xm9 | +94 mV at 0.85 -0.216 | +58 mV at 0.85 -0.216 | +118 mV at 0.85 -0.216 | +36 mV at 0.85 -0.216 (short) |
-| xdut.xo2.xm10 | +59 mV at 0.85 -0.216 | +18 mV at 0.85 -0.216 (short) | +71 mV at 0.85 -0.216 | +7 mV at 0.85 -0.216 (short) |
-| xdut.xo2.xm5 | +398 mV at 0.85 0.216 | -248 mV at 0.85 0.216 (short) | +448 mV at 0.85 0.216 | -297 mV at 0.85 0.216 (short) |
+| xdut.xo1.xm1 | +24 mV at 0.85 0.216 (short) | -44 mV at 0.85 0.216 (short) | -20 mV at 0.85 0.216 (short) | -36 mV at 0.85 0.216 (short) |
+| xdut.xo1.xm2 | +220 mV at 0.85 -0.216 | +126 mV at 0.85 -0.216 | +210 mV at 0.85 -0.216 | +144 mV at 0.85 -0.216 |
+| xdut.xo1.xm3 | +9 mV at 0.85 0.216 (short) | +268 mV at 0.85 0.216 | -88 mV at 0.85 0.216 (short) | +369 mV at 0.85 0.216 |
+| xdut.xo1.xm4 | +107 mV at 0.60 0.216 | -31 mV at 0.85 -0.216 (short) | +60 mV at 0.85 -0.216 | +48 mV at 0.85 -0.216 (short) |
+| xdut.xo1.xm9 | +50 mV at 0.85 -0.216 | +5 mV at 0.85 -0.216 (short) | +67 mV at 0.85 -0.216 | -14 mV at 0.85 -0.216 (short) |
+| xdut.xo1.xm10 | +91 mV at 0.85 -0.216 | +53 mV at 0.85 -0.216 | +118 mV at 0.85 -0.216 | +28 mV at 0.85 -0.216 (short) |
+| xdut.xo1.xm5 | +58 mV at 0.60 -0.216 | -314 mV at 0.85 -0.216 (short) | +143 mV at 0.60 -0.216 | -364 mV at 0.85 -0.216 (short) |
+| xdut.xo1.xm6 | +219 mV at 0.85 0.216 | -62 mV at 0.85 0.216 (short) | +196 mV at 0.85 0.216 | -55 mV at 0.85 0.216 (short) |
+| xdut.xo1.xm7 | -130 mV at 0.85 0.216 (short) | -195 mV at 0.85 0.216 (short) | -124 mV at 0.85 0.216 (short) | -218 mV at 0.85 0.216 (short) |
+| xdut.xo1.xm8 | -145 mV at 0.85 0.216 (short) | -198 mV at 0.85 0.216 (short) | -143 mV at 0.85 0.216 (short) | -211 mV at 0.85 0.216 (short) |
+| xdut.xo2.xm1 | +126 mV at 0.85 -0.216 | +55 mV at 0.85 -0.216 | +109 mV at 0.85 -0.216 | +67 mV at 0.85 -0.216 |
+| xdut.xo2.xm2 | +39 mV at 0.85 0.216 (short) | -74 mV at 0.85 0.216 (short) | +16 mV at 0.85 0.216 (short) | -59 mV at 0.85 0.216 (short) |
+| xdut.xo2.xm3 | +131 mV at 0.85 -0.216 | +392 mV at 0.85 -0.216 | +11 mV at 0.85 -0.216 (short) | +508 mV at 0.85 -0.216 |
+| xdut.xo2.xm4 | +117 mV at 0.60 -0.216 | -19 mV at 0.60 -0.216 (short) | +76 mV at 0.60 -0.216 | +27 mV at 0.60 -0.216 (short) |
+| xdut.xo2.xm9 | +93 mV at 0.85 -0.216 | +57 mV at 0.85 -0.216 | +117 mV at 0.85 -0.216 | +36 mV at 0.85 -0.216 (short) |
+| xdut.xo2.xm10 | +58 mV at 0.85 -0.216 | +17 mV at 0.85 -0.216 (short) | +71 mV at 0.85 -0.216 | +6 mV at 0.85 -0.216 (short) |
+| xdut.xo2.xm5 | +399 mV at 0.85 0.216 | -247 mV at 0.85 0.216 (short) | +449 mV at 0.85 0.216 | -297 mV at 0.85 0.216 (short) |
 | xdut.xo2.xm6 | +98 mV at 0.85 0.216 | -127 mV at 0.85 0.216 (short) | +92 mV at 0.85 0.216 | -129 mV at 0.85 0.216 (short) |
-| xdut.xo2.xm7 | -102 mV at 0.85 -0.216 (short) | -168 mV at 0.85 -0.216 (short) | -109 mV at 0.85 -0.216 (short) | -181 mV at 0.85 -0.216 (short) |
-| xdut.xo2.xm8 | -104 mV at 0.85 -0.216 (short) | -133 mV at 0.85 -0.216 (short) | -114 mV at 0.85 -0.216 (short) | -131 mV at 0.85 -0.216 (short) |
-| xdut.xmv | +331 mV at 0.85 -0.216 | +463 mV at 0.85 -0.216 | +205 mV at 0.85 -0.216 | +593 mV at 0.85 -0.216 |
+| xdut.xo2.xm7 | -104 mV at 0.85 -0.216 (short) | -169 mV at 0.85 -0.216 (short) | -111 mV at 0.85 -0.216 (short) | -181 mV at 0.85 -0.216 (short) |
+| xdut.xo2.xm8 | -106 mV at 0.85 -0.216 (short) | -134 mV at 0.85 -0.216 (short) | -116 mV at 0.85 -0.216 (short) | -133 mV at 0.85 -0.216 (short) |
+| xdut.xmv | +330 mV at 0.85 -0.216 | +462 mV at 0.85 -0.216 | +204 mV at 0.85 -0.216 | +592 mV at 0.85 -0.216 |
 | xdut.xmnb | +529 mV at 0.60 -0.216 | +385 mV at 0.60 -0.216 | +492 mV at 0.60 -0.216 | +431 mV at 0.60 -0.216 |
-| xdut.xmncb | +569 mV at 0.85 -0.216 | +739 mV at 0.85 -0.216 | +491 mV at 0.85 -0.216 | +814 mV at 0.85 -0.216 |
-| xdut.xmpv | +645 mV at 0.60 -0.216 | +178 mV at 0.60 -0.216 | +726 mV at 0.60 -0.216 | +99 mV at 0.60 -0.216 |
-| xdut.xmpo | +552 mV at 0.85 -0.216 | +406 mV at 0.85 -0.216 | +570 mV at 0.85 -0.216 | +385 mV at 0.85 -0.216 |
-| xdut.xmpcb | +515 mV at 0.60 -0.216 | +9 mV at 0.60 -0.216 (short) | +589 mV at 0.60 -0.216 | -61 mV at 0.60 -0.216 (short) |
+| xdut.xmncb | +568 mV at 0.85 -0.216 | +737 mV at 0.85 -0.216 | +490 mV at 0.85 -0.216 | +813 mV at 0.85 -0.216 |
+| xdut.xmpv | +645 mV at 0.60 -0.216 | +177 mV at 0.60 -0.216 | +725 mV at 0.60 -0.216 | +99 mV at 0.60 -0.216 |
+| xdut.xmpo | +551 mV at 0.85 -0.216 | +404 mV at 0.85 -0.216 | +568 mV at 0.85 -0.216 | +384 mV at 0.85 -0.216 |
+| xdut.xmpcb | +514 mV at 0.60 -0.216 | +8 mV at 0.60 -0.216 (short) | +588 mV at 0.60 -0.216 | -62 mV at 0.60 -0.216 (short) |
 
 47 entries are short of the 50 mV budget.
