@@ -11,6 +11,13 @@ all: tables layouts signoff
 tables:
 	tclsh tool/kagtune tables --corner tt --temp 27
 
+# sizing: sizes into the schematics, prediction and margin report
+sizing: tables
+	tclsh sizing/kag_eota.tcl
+
+check-sizing: sizing
+	git diff --exit-code -- xschem/kag_ota.sch xschem/kag_eota.sch
+
 # netlists from schematics
 netlists:
 	sh xschem/netlist.sh $(CELLS)
@@ -33,8 +40,9 @@ test: test-tool test-checks signoff
 test-tool:
 	tclsh tool/tests/all.tcl
 
-test-checks:
+test-checks: check-sizing
 	sh tests/predict/run_tests.sh
+	sh checks/predict_eota.sh
 	@if [ -d tests/guard_ring ]; then $(PYTHON_EXE) -m unittest discover -s tests/guard_ring -v; fi
 
-.PHONY: all tables netlists layouts signoff test test-tool test-checks
+.PHONY: all tables sizing check-sizing netlists layouts signoff test test-tool test-checks

@@ -1,0 +1,61 @@
+#!/bin/sh
+# ==============================================================
+# predict_eota.sh -- kag_eota operating point against the tool
+# ==============================================================
+# Runs the sizing's prediction (build/sizing/kag_eota.predicted.tsv)
+# against ngspice on netlist/kag_eota.spice at tt, 27 C, 1.6 V:
+# device gm and ID at VC_hi, and R at 1 MHz at each VC point.
+set -eu
+root=$(cd "$(dirname "$0")/.." && pwd)
+predicted=$root/build/sizing/kag_eota.predicted.tsv
+run=$root/build/predict
+netlist=$root/netlist/kag_eota.spice
+lib=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+[ -f "$predicted" ] || { echo "predict_eota: $predicted is missing; run tclsh sizing/kag_eota.tcl"; exit 2; }
+[ -f "$netlist" ] || { echo "predict_eota: $netlist is missing"; exit 2; }
+rm -rf "$run"
+mkdir -p "$run"
+
+# operating point at VC_hi
+{
+    echo "* kag_eota operating point"
+    echo ".lib $lib tt"
+    echo ".temp 27"
+    grep -v '^\.include' "$netlist"
+    echo "XDUT VDD 0 X XR VC PD kag_eota"
+    echo "VDD VDD 0 1.6"
+    echo "VPD PD 0 0"
+    echo "VC VC 0 0.85"
+    echo ".end"
+} > "$run/op.spice"
+tclsh "$root/tool/kagtune" opdump --deck "$run/op.spice" --out "$run/op.txt" --run "$run/opdump"
+
+# R at each VC point, 1 MHz
+{
+    echo "* kag_eota R against VC"
+    echo ".lib $lib tt"
+    grep -v '^\.include' "$netlist"
+    echo "XDUT VDD 0 X XR VC PD kag_eota"
+    echo "VDD VDD 0 1.6"
+    echo "VPD PD 0 0"
+    echo "VC VC 0 0.6"
+    echo "VX DRIVE 0 dc 0 ac 1"
+    echo "CX DRIVE X 1"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set temp=27"
+    echo "foreach vc 0.600 0.625 0.650 0.675 0.700 0.725 0.750 0.775 0.800 0.825 0.850"
+    echo "  alter vc dc=\$vc"
+    echo "  ac lin 1 1meg 1meg"
+    echo "  let r = mag(-1/i(vx))"
+    echo "  echo \"r@vc=\$vc = \$&r\""
+    echo "  destroy all"
+    echo "end"
+    echo ".endc"
+    echo ".end"
+} > "$run/r.spice"
+ngspice -b "$run/r.spice" 2> "$run/r.log" > "$run/r.out" || { echo "predict_eota: ngspice failed, see $run/r.log"; exit 2; }
+grep '^r@vc=' "$run/r.out" >> "$run/op.txt"
+[ "$(grep -c '^r@vc=' "$run/r.out")" = 11 ] || { echo "predict_eota: R was not printed at 11 VC points"; exit 2; }
+
+python3 "$root/checks/predict" "$predicted" "$run/op.txt"
