@@ -64,6 +64,14 @@ while index < points
   let angle = 180 / pi * ph(impedance)
   echo r_ohm_$&index = $&resistance
   echo phi_r_deg_$&index = $&angle
+  ac lin 1 1meg 1meg
+  let low_frequency = mag(v(x) / i(vamm))
+  if index = 0
+    echo r_hi_1mhz_ohm = $&low_frequency
+  end
+  if index = points - 1
+    echo r_lo_1mhz_ohm = $&low_frequency
+  end
   destroy all
   let index = index + 1
 end
