@@ -43,6 +43,7 @@ test-tool:
 test-checks: check-sizing
 	sh tests/predict/run_tests.sh
 	sh checks/predict_eota.sh
+	sh tests/eota/run_tests.sh
 	@if [ -d tests/guard_ring ]; then $(PYTHON_EXE) -m unittest discover -s tests/guard_ring -v; fi
 
 .PHONY: all tables sizing check-sizing netlists layouts signoff test test-tool test-checks
