@@ -7,35 +7,142 @@ kagtune design review findings
 
 The table below lists each finding of the plan's review, its failing case, its
 severity, the fix, and the test or run that covers it. Where nothing covers a
-finding yet, the row names the later step and the item in ``signoff/pending``.
+finding yet, the row names the later step and its item in ``signoff/pending``.
 
-+-----+------------------------------------------+----------+---------------------------------------------+---------------------------------------------+
-| ID  | Failing case                             | Severity | Fix                                         | Test or run                                 |
-+=====+==========================================+==========+=============================================+=============================================+
-| R1  | 255 spec runs and faults exceed 60 min   | high     | every VC point in one deck; own rows at tt  | stage times printed by ``.ci/run``;         |
-|     | of CI on 2 cores                         |          | and two extremes; measured budget           | ``doc/budget.md`` not written (pending)     |
-+-----+------------------------------------------+----------+---------------------------------------------+---------------------------------------------+
-| R2  | DDCC2 lag and Cx give 1.09 dB gain_dev   | high     | flatness budget in the tool                 | kag_ddcc step; not built (pending)          |
-+-----+------------------------------------------+----------+---------------------------------------------+---------------------------------------------+
-| R3  | phase wraps at -180 degrees              | high     | lag in (-360, 0], unwrapped                 | measurement tests; not built (pending)      |
-+-----+------------------------------------------+----------+---------------------------------------------+---------------------------------------------+
-| R4  | telescopic EOTA has no headroom at both  | high     | X0, Y0 and the V-to-I as sizing outputs     | margin report at both crossings; not        |
-|     | crossings                                |          |                                             | written (``project:eota_headroom``)         |
-+-----+------------------------------------------+----------+---------------------------------------------+---------------------------------------------+
-| R5  | wake passes a dead bias                  | high     | enabled run in the same deck; dead output   | kag_bias step; not built (pending)          |
-|     |                                          |          | fails                                       |                                             |
-+-----+------------------------------------------+----------+---------------------------------------------+---------------------------------------------+
-| R6  | planted faults are not the six named     | high     | six ``[[fault]]`` entries with their parts  | faults check; none planted yet (pending)    |
-+-----+------------------------------------------+----------+---------------------------------------------+---------------------------------------------+
-| R7  | VREF treated as an ideal AC ground       | high     | the EOTA returns Rconv's current to the     | eota_ac bench; not written (pending)        |
-|     |                                          |          | supplies through a divider, and its own     |                                             |
-|     |                                          |          | reference XR drives gates only              |                                             |
-+-----+------------------------------------------+----------+---------------------------------------------+---------------------------------------------+
-| R8  | current budget ignores temperature       | medium   | current at ff, 125 C, 1.68 V, VC_hi         | corner tables step (pending)                |
-+-----+------------------------------------------+----------+---------------------------------------------+---------------------------------------------+
-| R9  | wake budgeted at tt; MIM floats in       | medium   | plates clamped; wake predicted at ss, -40 C | kag_bias step (pending)                     |
-|     | power-down                               |          |                                             |                                             |
-+-----+------------------------------------------+----------+---------------------------------------------+---------------------------------------------+
-| R10 | lvt and native leakage in power-down     | medium   | a series switch in every branch             | every branch of kag_ota and kag_eota has an |
-|     |                                          |          |                                             | nfet_01v8_lvt switch; spec:ipd (pending)    |
-+-----+------------------------------------------+----------+---------------------------------------------+---------------------------------------------+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - 255 spec runs and the faults exceed 60 min of CI on 2 cores
+     - high
+     - every VC point in one deck; own rows at tt and two extremes; measured budget
+     - stage times printed by ``.ci/run``; ``doc/budget.md`` from one timed run of
+       each bench kind of kag_eota and of the CI stages
+   * - R2
+     - DDCC2 lag and Cx give 1.09 dB of gain deviation
+     - high
+     - flatness budget in the tool
+     - kag_ddcc step; not built (``project:kag_ddcc``)
+   * - R3
+     - phase wraps at −180°, settling resolved once a period
+     - high
+     - lag in (−360°, 0], unwrapped; settling from every crossing
+     - measurement tests of the tile benches; not built (``kagtune:spec:range``)
+   * - R4
+     - the telescopic EOTA has no headroom at both crossings
+     - high
+     - X0, Y0 and the V-to-I as sizing outputs; pfet cascode bias from a replica
+       that follows the tail current
+     - ``tclsh sizing/kag_eota.tcl`` margin table at the four 1.52 V crossings;
+       47 entries short of 50 mV (``project:eota_headroom``)
+   * - R5
+     - the wake figure passes a dead bias
+     - high
+     - enabled run in the same deck; a dead output fails the run
+     - kag_bias step; not built (``kagtune:spec:wake``)
+   * - R6
+     - planted faults are not the six named
+     - high
+     - six ``[[fault]]`` entries, each with its part
+     - faults check: Rconv halved on ``r_hi_1mhz``, nfet table for a pfet on
+       ``lookup-6.1``, guard ring deleted on ``make check-ring``; the other three
+       wait for their cells (``project:fault_*``)
+   * - R7
+     - VREF treated as an ideal AC ground
+     - high
+     - Rconv returns its current to the supplies through a divider; the EOTA makes
+       its own XR and takes it at gates only
+     - ``eota_ac`` bench (kag_eota has no VREF port, so there is no feed to put
+       10 kΩ in); the tile's benches are not built
+   * - R8
+     - current budget ignores temperature
+     - medium
+     - current at ff, 125 °C, 1.68 V, VC_hi
+     - ``benches/crossings.sh``: kag_eota draws 563 µA at ff, −40 °C, 1.68 V,
+       VC_hi; the tool's budget is issue 3 (``project:current_budget``)
+   * - R9
+     - wake budgeted at tt; the MIM floats in power-down
+     - medium
+     - plates clamped; wake predicted at ss, −40 °C
+     - kag_bias step; not built (``kagtune:spec:wake``)
+   * - R10
+     - lvt and native leakage in power-down
+     - medium
+     - a series nfet_01v8_lvt switch in every branch
+     - every branch of kag_ota and kag_eota is cut by an nfet_01v8_lvt switch
+       driven from PD; ``kagtune:spec:ipd`` waits for the tile
+   * - R11
+     - the EOTA is not resistive at 50 MHz
+     - high
+     - angle in the flatness budget; loop poles sized for it
+     - ``eota_ac`` prints ``phi_r_deg`` at every point: +31° to +45° at tt
+       (``project:eota_angle``)
+   * - R12
+     - lookup between grid lengths is up to 25% off
+     - high
+     - interpolation in 1/L, dense grid lengths
+     - issue 7; ``lookup-5.1`` is a listed miss
+   * - R13
+     - an angle bar per VC point does not bound the deviation
+     - medium
+     - the deviation itself is the budget
+     - issue 7 (``project:eota_angle``)
+   * - R14
+     - ±2° on φ_R is out of reach at high x
+     - high
+     - the EOTA's own row is its share of the deviation
+     - issue 7 (``project:eota_angle``)
+   * - R15
+     - THD shares of −34 dB do not add up to −26 dB
+     - high
+     - shares referred to OUT; EOTA ≤ −36 dB at X
+     - ``eota_lin`` rows ``thd_lo`` and ``thd_hi``: −14.4 and −19.5 dB at tt,
+       missed (``kagtune:spec:thd_*``)
+   * - R16
+     - a gain error between the all-pass paths
+     - medium
+     - \|ε\| ≤ 0.5% per path
+     - kag_ddcc step; not built (``project:kag_ddcc``)
+   * - R17
+     - the EOTA's linear range falls with its tail current: at VC_lo each tail
+       device carries 6 µA and OTA1's degenerated pair takes ±216 mV at X, so
+       the current into X compresses to half (−14.4 dB THD at tt)
+     - high
+     - not fixed in this step; an attenuated, level-shifted OTA1 input (section
+       2 of the plan) or a larger degeneration with more current at VC_lo goes
+       back to review
+     - ``eota_lin`` rows (``kagtune:spec:thd_*``)
+
+2. Cases of the second review
+=============================
+
+The three cases below came from a second reading of the plan. Each holds for
+the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Case
+     - Failing case
+     - State
+   * - 1
+     - a tuning curve that folds back inside the window passes the range row
+     - the ``eota_ac`` bench voids its run unless R falls at every one of its 11
+       VC points (``checks/monotone.py``, 18 cases in ``tests/cases/eota``); at
+       every crossing the curve keeps one sense (``doc/crossings.md``); the
+       tile's ac bench is not built (``project:monotone_range``)
+   * - 2
+     - DDCC1's pairs are unbalanced at DC once X0 differs from VREF
+     - the pairing (V1, OUT) and (V3, V2) is the rule for kag_ddcc, which is not
+       built (``project:ddcc_pairing``); X0 sits at 0.65·VDD in kag_eota
+   * - 3
+     - VC's input current is hidden by an ideal source
+     - VC drives only the gate of the V-to-I device in kag_eota; the row on VC
+       current with PD low and high is not written (``project:vc_current``)
