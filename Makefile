@@ -31,11 +31,15 @@ build/layout/%.mag: layout/%.tcl layout/lib.tcl netlist/%.spice
 
 build/layout/kag_eota.mag: build/layout/kag_ota.mag
 
+# guard ring of kag_eota, on the GDS written with its .mag
+check-ring: build/layout/kag_eota.mag
+	$(PYTHON_EXE) checks/guard_ring.py build/layout/kag_eota.gds kag_eota
+
 # sign-off
 signoff: layouts
 	signoff run signoff/kagtune.toml
 
-test: test-tool test-checks signoff
+test: test-tool test-checks check-ring signoff
 
 test-tool:
 	tclsh tool/tests/all.tcl

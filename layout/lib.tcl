@@ -16,6 +16,7 @@ namespace eval lib {
     variable column_w     0.34
     variable via1_w       0.26
     variable via2_w       0.28
+    variable via3_w       0.32
     variable tap_w        0.41
     variable tap_li_w     0.33
     variable tap_m1_w     0.37
@@ -693,6 +694,20 @@ proc lib::via2 {x y} {
     lib::rect via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# met3 takes its one-direction overlap along dir, met4 a thin rim
+proc lib::via3 {x y dir} {
+    set h [expr {[lib::iu $::lib::via3_w] / 2}]
+    set e [expr {$h + [lib::iu 0.03]}]
+    set m [expr {$h + [lib::iu 0.005]}]
+    if {$dir eq "v"} {
+        lib::rect m3 [expr {$x - $h}] [expr {$y - $e}] [expr {$x + $h}] [expr {$y + $e}]
+    } else {
+        lib::rect m3 [expr {$x - $e}] [expr {$y - $h}] [expr {$x + $e}] [expr {$y + $h}]
+    }
+    lib::rect metal4 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+    lib::rect via3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
 # Vertical met3 column for a net at x offset from the centre (um)
 proc lib::column {net x_um} {
     lappend ::lib::columns [list $net [lib::iu $x_um]]
@@ -716,6 +731,12 @@ proc lib::rail_sides {name} {
 }
 
 proc lib::route {} {
+    lib::route_rows
+    lib::route_columns
+}
+
+# Straps, stripe vias, track features and dummy ties, row by row
+proc lib::route_rows {} {
     variable row
     set th [expr {[lib::iu $::lib::track_w] / 2}]
     set ext [lib::iu 0.05]
@@ -810,24 +831,47 @@ proc lib::route {} {
             }
         }
 
-        # dummies tied to the rail beside them
+        # dummies tied to the rail beside them: a bar along the gate
+        # contacts and the stripes run out to it, so that no metal lies
+        # over the channel and the ring check sees the dummy inside
         foreach unit $units {
             if {![dict get $unit dummy]} continue
             set box ""
+            set pad ""
             foreach s [dict get $unit stripes] {set box [lib::union $box [lindex $s 1]]}
-            foreach p [dict get $unit pads] {set box [lib::union $box $p]}
+            foreach p [dict get $unit pads] {set pad [lib::union $pad $p]}
+            set box [lib::union $box $pad]
             lassign $box bx0 by0 bx1 by1
+            lassign $pad px0 py0 px1 py1
             set side [expr {[dict get $unit left] ? "w" : "e"}]
             set r [dict get $rails $side]
+            lassign $r rx0 ry0 rx1 ry1
             if {$side eq "w"} {
-                lib::rect m1 [expr {[lindex $r 2] - $ext}] $by0 $bx1 $by1
+                lib::rect m1 $rx0 $py0 $bx1 $py1
             } else {
-                lib::rect m1 $bx0 $by0 [expr {[lindex $r 0] + $ext}] $by1
+                lib::rect m1 $bx0 $py0 $rx1 $py1
+            }
+            set reach [lib::iu 0.2]
+            if {$py1 < $ry0 + $reach} {lib::rect m1 $rx0 $py0 $rx1 [expr {$ry0 + $reach}]}
+            if {$py0 > $ry1 - $reach} {lib::rect m1 $rx0 [expr {$ry1 - $reach}] $rx1 $py1}
+            foreach s [dict get $unit stripes] {
+                lassign [lindex $s 1] sx0 sy0 sx1 sy1
+                if {$py0 > $sy1} {
+                    lib::rect m1 $sx0 $sy1 $sx1 $py1
+                } else {
+                    lib::rect m1 $sx0 $py0 $sx1 $sy0
+                }
             }
         }
     }
 
-    # met3 columns
+}
+
+# met3 columns, then the tracks they lengthened
+proc lib::route_columns {} {
+    set th [expr {[lib::iu $::lib::track_w] / 2}]
+    set ext [lib::iu 0.05]
+    set v1 [expr {[lib::iu $::lib::via1_w] / 2}]
     set cw [expr {[lib::iu $::lib::column_w] / 2}]
     set v2 [expr {[lib::iu $::lib::via2_w] / 2}]
     foreach column $::lib::columns {
