@@ -273,6 +273,23 @@ proc eota::span_of {features} {
     return $box
 }
 
+proc eota::middle {net kinds} {
+    lassign [eota::span_of [eota::features $net $kinds]] x0 y0 x1 y1
+    return [expr {($x0 + $x1) / 2}]
+}
+
+# x span of a net's features, widened for a short jog
+proc eota::around {net kinds} {
+    lassign [eota::span_of [eota::features $net $kinds]] x0 y0 x1 y1
+    set reach [lib::iu 0.4]
+    return [list [list [expr {$x0 - $reach}] [expr {$x1 + $reach}]]]
+}
+
+# y range of an OTA met3 column, placed
+proc eota::column_range {access pin oy} {
+    return [list [expr {[dict get $access $pin lo] + $oy}] [expr {[dict get $access $pin hi] + $oy}]]
+}
+
 # ==============================================================
 # Resistor rows
 # ==============================================================
@@ -448,7 +465,7 @@ if {[catch {
             set h [lib::iu 0.25]
             lappend taken [lib::xform [list -$h -$h $h $h] [dict get $a x] [dict get $a y] ""]
         }
-        set reach [expr {max($reach, abs([dict get $a x]) + [lib::iu 0.19])}]
+        set reach [expr {max($reach, abs([dict get $a x]) + [lib::iu 0.25])}]
     }
     set z_in [expr {$reach + [lib::iu 0.30] + [lib::iu 0.17]}]
     set zones {}
@@ -465,15 +482,12 @@ if {[catch {
     foreach pin {EN NB VCN VCP VDD} {
         lappend eota::levels [expr {[dict get $access $pin y] + $oy}]
     }
-    proc column_range {access pin oy} {
-        return [list [expr {[dict get $access $pin lo] + $oy}] [expr {[dict get $access $pin hi] + $oy}]]
-    }
-    set level(Y)   [eota::level {*}[column_range $access INN $oy]]
-    set level(XRs) [eota::level {*}[column_range $access INN $oy]]
-    set level(XR)  [eota::level {*}[column_range $access INP $oy]]
-    set level(Xs)  [eota::level {*}[column_range $access INP $oy]]
-    set level(X)   [eota::level {*}[column_range $access OUT $oy]]
-    set level(Ys)  [eota::level {*}[column_range $access OUT $oy]]
+    set level(Y)   [eota::level {*}[eota::column_range $access INN $oy]]
+    set level(XRs) [eota::level {*}[eota::column_range $access INN $oy]]
+    set level(XR)  [eota::level {*}[eota::column_range $access INP $oy]]
+    set level(Xs)  [eota::level {*}[eota::column_range $access INP $oy]]
+    set level(X)   [eota::level {*}[eota::column_range $access OUT $oy]]
+    set level(Ys)  [eota::level {*}[eota::column_range $access OUT $oy]]
     foreach pin {EN NB VCP VDD} {set level($pin) [expr {[dict get $access $pin y] + $oy}]}
     set level(VCN) [expr {[dict get $access VCN y] + $oy}]
 
@@ -484,45 +498,36 @@ if {[catch {
     set hop(Y)  [eota::slot [expr {$c0 + $z_in}] [lrange $zones 1 1]]
 
     # columns through the bias block and resistor rows
-    proc wish {net kinds} {
-        lassign [eota::span_of [eota::features $net $kinds]] x0 y0 x1 y1
-        return [expr {($x0 + $x1) / 2}]
-    }
-    proc within {net kinds} {
-        lassign [eota::span_of [eota::features $net $kinds]] x0 y0 x1 y1
-        set reach [lib::iu 0.4]
-        return [list [list [expr {$x0 - $reach}] [expr {$x1 + $reach}]]]
-    }
     set anywhere [list [list $xl $xr]]
-    set x(VDD)  [eota::slot [wish VDD term] $left_zone]
-    set x(VCN1) [eota::slot [wish VCN1 term] $left_zone]
-    set x(VCN2) [eota::slot [wish VCN2 term] $right_zones]
-    set x(XR)   [eota::slot [wish XR term] $right_zones]
-    set x(Y)    [eota::slot [wish Y term] $right_zones]
+    set x(VDD)  [eota::slot [eota::middle VDD term] $left_zone]
+    set x(VCN1) [eota::slot [eota::middle VCN1 term] $left_zone]
+    set x(VCN2) [eota::slot [eota::middle VCN2 term] $right_zones]
+    set x(XR)   [eota::slot [eota::middle XR term] $right_zones]
+    set x(Y)    [eota::slot [eota::middle Y term] $right_zones]
     foreach {net inst} {SB XR7 RBB XRB SV XRS SS XRS} {
         set r [eota::head $inst $net]
         set inset [lib::iu 0.25]
         set x($net) [eota::slot [expr {([lindex $r 0] + [lindex $r 2]) / 2}] \
                          [list [list [expr {[lindex $r 0] + $inset}] [expr {[lindex $r 2] - $inset}]]]]
     }
-    set x(VCP) [eota::slot [wish VCP strap] [within VCP strap]]
-    set x(NB)  [eota::slot [wish NB strap] [within NB strap]]
-    set x(EN)  [eota::slot [wish EN strap] [within EN strap]]
+    set x(VCP) [eota::slot [eota::middle VCP strap] [eota::around VCP strap]]
+    set x(NB)  [eota::slot [eota::middle NB strap] [eota::around NB strap]]
+    set x(EN)  [eota::slot [eota::middle EN strap] [eota::around EN strap]]
     lassign [eota::span_of [eota::features PD strap]] a b pd1
     set x(PD)  [eota::slot [expr {$pd1 + [lib::iu 0.2]}] [list [list [expr {$pd1 - [lib::iu 0.3]}] $xr]]]
     lassign [eota::span_of [eota::features VI strap]] vi0
     set x(VI)  [eota::slot [expr {$vi0 - [lib::iu 0.2]}] [list [list $xl [expr {$vi0 + [lib::iu 0.3]}]]]]
-    set x(NBS) [eota::slot [wish NBS track] $anywhere]
-    set x(NCS) [eota::slot [wish NCS track] $anywhere]
+    set x(NBS) [eota::slot [eota::middle NBS track] $anywhere]
+    set x(NCS) [eota::slot [eota::middle NCS track] $anywhere]
     foreach net {VDD VCN1 VCN2 XR Y SB RBB SV SS VCP NB EN PD VI NBS NCS} {
         lib::column $net [expr {$x($net) * $::lib::grid}]
     }
     lib::route_columns
 
     # risers into the OTA row
-    foreach net {VDD VCN2 XR Y} bus {VDD VCN XR Y} {
+    foreach net {VDD VCN2 XR Y} top {VDD VCN XR Y} {
         set ys [eota::feature_ys $net]
-        eota::riser $x($net) [lib::least $ys] $level($bus)
+        eota::riser $x($net) [lib::least $ys] $level($top)
     }
     eota::riser $x(VCN1) [lib::least [eota::feature_ys VCN1]] $level(VCN)
     foreach net {NB VCP EN} {
