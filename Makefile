@@ -50,4 +50,4 @@ test-checks: check-sizing
 	sh tests/eota/run_tests.sh
 	@if [ -d tests/guard_ring ]; then $(PYTHON_EXE) -m unittest discover -s tests/guard_ring -v; fi
 
-.PHONY: all tables sizing check-sizing netlists layouts signoff test test-tool test-checks
+.PHONY: all tables sizing check-sizing netlists layouts check-ring signoff test test-tool test-checks
