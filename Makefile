@@ -39,7 +39,13 @@ check-ring: build/layout/kag_eota.mag
 signoff: layouts
 	signoff run signoff/kagtune.toml
 
-test: test-tool test-checks check-ring signoff
+# each stage prints its elapsed time for doc/budget.md
+test:
+	@for stage in test-tool test-checks check-ring signoff; do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$stage || exit 1; \
+	    echo "== stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done
 
 test-tool:
 	tclsh tool/tests/all.tcl
