@@ -18,6 +18,17 @@ is signed off. `SIGNOFF OPEN` means that every failing item stands in
 | command     | what it runs                                                     |
 |-------------|------------------------------------------------------------------|
 | `make`      | the main job, from tables to `signoff run signoff/kagtune.toml`  |
-| `make test` | the tool's tests, the checks' tests and `signoff run`            |
+| `make test` | the tool's tests, the checks' tests, the ring check and `signoff run` |
 
-`.ci/run` installs what it uses and runs `make test`.
+`.ci/run` installs what it uses and runs `make test`. Other targets:
+
+| target           | what it runs                                                         |
+|------------------|----------------------------------------------------------------------|
+| `make tables`    | the tt, 27 °C device tables under `build/tables`                     |
+| `make sizing`    | `sizing/kag_eota.tcl`: sizes into the schematics, prediction, margins |
+| `make netlists`  | xschem netlists of `xschem/*.sch` into `netlist/`                    |
+| `make layouts`   | the Magic layouts of kag_ota and kag_eota under `build/layout`       |
+| `make check-ring`| the p-tap guard-ring check on kag_eota's GDS                         |
+
+`sh benches/crossings.sh` runs kag_eota at the crossings of the plan, outside
+CI (`doc/crossings.md`).

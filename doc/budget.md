@@ -1,0 +1,71 @@
+# kagtune CI budget
+
+## 1. Measured stages
+
+CI must end within 60 minutes on a 2-core machine, fault runs included. The
+stage times below come from one run of `.ci/run` on a clean clone with an
+empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-22. Each
+stage prints its own elapsed time.
+
+| stage | content | time (s) |
+|---|---|---|
+| install | apt packages present, tool check, KLayout module check | 4 |
+| test-tool | tcltest of the tool, tt tables built from nothing (3 decks) | 88 |
+| test-checks | sizing rerun and schematic compare, margins at 4 crossings, prediction check, case runners, guard-ring unit tests | 79 |
+| check-ring | kag_ota and kag_eota layouts, ring check on the GDS | 23 |
+| signoff: drc, lvs, pex | both cells | 23 |
+| signoff: spec | eota_ac, eota_r (tt), eota_lin (tt and two extremes) on the extracted netlist | 108 |
+| signoff: faults | nfet table for a pfet, Rconv halved, guard ring deleted | 127 |
+| total | | 430 |
+
+## 2. One run of each bench kind
+
+The block benches were timed once each, one thread, on the schematic netlist
+of kag_eota, library load included.
+
+| bench | analysis | time (s) |
+|---|---|---|
+| eota_ac | op + AC at 50 MHz and 1 MHz, 11 VC points in one deck | 3.2 |
+| eota_lin | two transients of 360 ns at a 312.5 ps step | 7.3 |
+| kag_eota transient | 600 ns with a 50 MHz tone, 312.5 ps step | 12.4 |
+| library load alone | `.lib sky130.lib.spice tt` | 6.1 |
+
+The library loads in 6.1 s alone and in about 7.5 s with a second run beside
+it, more than the 4.3 s that the plan assumed.
+
+## 3. Projection for the tile
+
+The tile holds kag_eota, two kag_ddcc and kag_bias, about three times the
+devices of kag_eota. Each run is taken as the library load plus three times
+kag_eota's simulation time for the same analysis.
+
+| bench | runs | core-seconds a run | core-seconds |
+|---|---|---|---|
+| ac (11 VC points, op + AC) | 45 + 30 samples | 7 + 3 × 1 = 10 | 750 |
+| thd (3 VC points, 360 ns) | 45 | 7 + 3 × 1.8 = 12 | 560 |
+| wake (2 VC points, enabled and waking, 600 ns each) | 45 | 7 + 3 × 2 × 6.3 = 45 | 2030 |
+| pd (op, VC at both ends) | 45 | 8 | 360 |
+| step (stretch, 2 steps, 600 ns) | 45 | 45 | 2030 |
+| total | 255 + 45 | | 5730 |
+
+On two cores that is 48 minutes. With the 7 minutes measured above, CI
+stays about 5 minutes under the 60-minute limit, and only if the block rows
+and faults grow no further. The wake and step transients are the largest share,
+so their decks must run both VC points in one transient where they can, and
+the fault runs on the tile must simulate only the row they name.
+
+## 4. Device tables
+
+The tt table set of the three devices was built side by side with a flow
+that starts ngspice once per (L, VDS) point, with `tclsh
+tool/bench/table_speed.tcl -j 2` on 2026-12-22.
+
+| flow | runs | wall (s) | ngspice core-s | peak MB a worker |
+|---|---|---|---|---|
+| library load only, one deck a device | 3 | 15.0 | 22.6 | 77.1 |
+| table set, tt, 27 °C, one deck a device | 3 | 18.6 | 24.3 | 77.4 |
+| one ngspice run a (L, VDS) point | 198 | 714.7 | 1424.8 | 77.4 |
+
+The table set runs 38 times faster in wall time than the per-point flow, and
+within 1.32 times of the library-load floor (3 × 6.1 core-s), under the 1.5
+target. Memory stays under 80 MB a worker.
