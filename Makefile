@@ -13,10 +13,17 @@ tables:
 
 # sizing: sizes into the schematics, prediction and margin report
 sizing: tables
-	tclsh sizing/kag_eota.tcl
+	mkdir -p build/sizing
+	tclsh sizing/kag_eota.tcl > build/sizing/kag_eota.out
+	cat build/sizing/kag_eota.out
 
+# the R rows' bands must name the prediction of this sizing run
 check-sizing: sizing
 	git diff --exit-code -- xschem/kag_ota.sch xschem/kag_eota.sch
+	@lo=$$(sed -n 's/^r_lo_ohm = //p' build/sizing/kag_eota.out); \
+	hi=$$(sed -n 's/^r_hi_ohm = //p' build/sizing/kag_eota.out); \
+	grep -qF "(r_lo_ohm = $$lo, r_hi_ohm = $$hi)" signoff/eota.toml || \
+	    { echo "signoff/eota.toml: R bands do not name the prediction r_lo_ohm = $$lo, r_hi_ohm = $$hi"; exit 1; }
 
 # netlists from schematics
 netlists:

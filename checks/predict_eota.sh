@@ -28,7 +28,7 @@ mkdir -p "$run"
     echo "VC VC 0 0.85"
     echo ".end"
 } > "$run/op.spice"
-tclsh "$root/tool/kagtune" opdump --deck "$run/op.spice" --out "$run/op.txt" --run "$run/opdump"
+tclsh "$root/tool/kagtune" opdump --deck "$run/op.spice" --out "$run/op.txt" --run "$run/opdump" --quantities id,gm,gmbs
 
 # R at each VC point, 1 MHz
 {

@@ -176,6 +176,17 @@ proc id_at {device l w vgs vds vsb} {
         -vsb [clamp $vsb 0 0.6] -vgs $vgs]}]
 }
 
+# Body transconductance from the VSB axis of the tables: the sources of the
+# degenerated pair move with the signal, so gmb adds to the degeneration.
+proc gmb_for {device l w vgs vds vsb} {
+    set step 0.05
+    set low [clamp [expr {$vsb - $step}] 0 0.6]
+    set high [clamp [expr {$vsb + $step}] 0 0.6]
+    set id_low [id_at $device $l $w $vgs $vds $low]
+    set id_high [id_at $device $l $w $vgs $vds $high]
+    return [expr {($id_low - $id_high) / ($high - $low)}]
+}
+
 # reference current of the V-to-I: VC = VGS(MV) + I*RS, by bisection
 proc reference_current {vc} {
     global eota_sizes rs vdd nfet pfet
@@ -212,8 +223,9 @@ proc ota_point {vgs_tail input_level} {
         set source [expr {0.5 * $source + 0.5 * ($input_level - $vgs)}]
     }
     set gm [gm_for $nfet $l $w $tail 0.3 $source]
-    set big_gm [expr {$gm / (1 + $gm * $rd / 2.0)}]
-    return [dict create vgs $vgs source $source gm $gm big_gm $big_gm tail $tail]
+    set gmb [gmb_for $nfet $l $w $vgs 0.3 $source]
+    set big_gm [expr {$gm / (1 + ($gm + $gmb) * $rd / 2.0)}]
+    return [dict create vgs $vgs source $source gm $gm gmb $gmb big_gm $big_gm tail $tail]
 }
 
 set points {}
@@ -247,6 +259,7 @@ foreach copy {xo1 xo2 xo3 xo4 xo5} {
     foreach device {xm1 xm2} {
         puts $handle [format "xdut.%s.%s\tid\t%.4e" $copy $device $tail]
         puts $handle [format "xdut.%s.%s\tgm\t%.4e" $copy $device [dict get $ota gm]]
+        puts $handle [format "xdut.%s.%s\tgmbs\t%.4e" $copy $device [dict get $ota gmb]]
     }
     foreach device {xm9 xm10} {
         puts $handle [format "xdut.%s.%s\tid\t%.4e" $copy $device $tail]
