@@ -26,8 +26,16 @@ check-sizing: sizing
 	    { echo "signoff/eota.toml: R bands do not name the prediction r_lo_ohm = $$lo, r_hi_ohm = $$hi"; exit 1; }
 
 # netlists from schematics
+BENCHES = eota_ac eota_lin
+
 netlists:
 	sh xschem/netlist.sh $(CELLS)
+	sh benches/netlist.sh $(BENCHES)
+
+# fresh copies for the rebuilt check of signoff
+rebuilt-views:
+	sh xschem/netlist.sh -o build/netlist $(CELLS)
+	sh benches/netlist.sh -o build/benches $(BENCHES)
 
 # layouts
 layouts: $(CELLS:%=build/layout/%.mag)
@@ -43,7 +51,7 @@ check-ring: build/layout/kag_eota.mag
 	$(PYTHON_EXE) checks/guard_ring.py build/layout/kag_eota.gds kag_eota
 
 # sign-off
-signoff: layouts
+signoff: layouts rebuilt-views
 	signoff run signoff/kagtune.toml
 
 # each stage prints its elapsed time for doc/budget.md
@@ -63,4 +71,4 @@ test-checks: check-sizing
 	sh tests/eota/run_tests.sh
 	@if [ -d tests/guard_ring ]; then $(PYTHON_EXE) -m unittest discover -s tests/guard_ring -v; fi
 
-.PHONY: all tables sizing check-sizing netlists layouts check-ring signoff test test-tool test-checks
+.PHONY: all tables sizing check-sizing netlists rebuilt-views layouts check-ring signoff test test-tool test-checks
