@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 MAGIC      = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS      = kag_ota kag_eota
 
-all: tables layouts signoff
+all: tables sizing netlists layouts signoff
 
 # tables
 tables:
