@@ -41,7 +41,7 @@ CX DRIVE X 1
 .control
 set num_threads=1
 set temp=$temp
-foreach vc 0.600 0.625 0.650 0.675 0.700 0.725 0.750 0.775 0.800 0.825 0.850
+foreach vc 0.600 0.630 0.660 0.690 0.720 0.750 0.780 0.810 0.840 0.870 0.900
   alter vc dc=\$vc
   op
   let idd = -i(vdd)*1e6

@@ -51,7 +51,7 @@ C {devices/code_shown.sym} 1000 -620 0 0 {name=CONTROL only_toplevel=false value
 .control
 set num_threads=1
 let vc_lo = 0.60
-let vc_hi = 0.85
+let vc_hi = 0.90
 let points = 11
 let index = 0
 while index < points

@@ -55,7 +55,7 @@ set num_threads=1
 set nfreqs=10
 set fourgridsize=64
 let vc_lo = 0.60
-let vc_hi = 0.85
+let vc_hi = 0.90
 
 * fourier names its results by call: thd11 first, thd21 second
 alter vvc dc = $&vc_lo

@@ -26,7 +26,7 @@ file mkdir $out
 # still holds it where R shifts with the corner.
 set span      80
 set vc_lo     0.60
-set vc_hi     0.85
+set vc_hi     0.90
 set vc_points 11
 set vdd       1.6
 lassign [::kagtune::arctan_r $span] r_lo_target r_hi_target
@@ -73,6 +73,8 @@ set eota_sizes {
     MNBS {W 4  L 0.15 nf 1}
     MIP  {W 1  L 0.35 nf 1}
     MIN  {W 1  L 0.15 nf 1}
+    MCXR {W 20 L 6    nf 4}
+    MCX  {W 6  L 2    nf 1}
 }
 
 proc size {sizes name key} {

@@ -16,6 +16,7 @@ T {Reference string} 380 -260 0 0 0.4 0.4 {}
 T {V-to-I (VC to NB)} 720 -260 0 0 0.4 0.4 {}
 T {Cascode bias (VCP)} 1260 -260 0 0 0.4 0.4 {}
 T {Power-down (PD to EN)} 1540 -260 0 0 0.4 0.4 {}
+T {Decoupling of XR, capacitance at X} 1540 40 0 0 0.4 0.4 {}
 N 160 -620 160 -640 {lab=VDD}
 N 160 -420 160 -400 {lab=VSS}
 N 80 -580 60 -580 {lab=X}
@@ -151,6 +152,14 @@ N 1580 -90 1580 -40 {lab=PD}
 N 1580 -40 1600 -40 {lab=PD}
 N 1640 -40 1670 -40 {lab=VSS}
 N 1640 -10 1640 20 {lab=VSS}
+N 1600 130 1600 110 {lab=VSS}
+N 1560 160 1540 160 {lab=XR}
+N 1600 160 1630 160 {lab=VSS}
+N 1600 190 1600 210 {lab=VSS}
+N 1600 290 1600 270 {lab=VSS}
+N 1560 320 1540 320 {lab=X}
+N 1600 320 1630 320 {lab=VSS}
+N 1600 350 1600 370 {lab=VSS}
 C {iopin.sym} -160 -520 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -160 -480 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -160 -440 0 0 {name=p3 lab=X}
@@ -500,3 +509,39 @@ C {lab_pin.sym} 1640 -90 0 1 {name=l103 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1580 -90 0 0 {name=l104 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1670 -40 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1640 20 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 160 0 0 {name=MCXR
+W=20
+L=6
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 110 0 0 {name=l900 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1540 160 0 0 {name=l901 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 1630 160 0 1 {name=l902 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1600 210 0 0 {name=l903 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 320 0 0 {name=MCX
+W=6
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 270 0 0 {name=l910 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1540 320 0 0 {name=l911 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1630 320 0 1 {name=l912 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1600 370 0 0 {name=l913 sig_type=std_logic lab=VSS}

@@ -12,13 +12,13 @@ Both benches hold X at its own DC level behind a 1 F capacitor from an ideal
 source, and read the current into X through the 0 V source VAMM. kag_eota has
 no VREF port, since it makes XR from the supply itself, so the 10 kΩ VREF
 feed used by the tile benches does not apply. PD is held low and VC steps
-over the fixed window of 0.60 to 0.85 V.
+over the fixed window of 0.60 to 0.90 V.
 
 The benches, their decks and the figures they print are listed below.
 
 | bench | schematic | deck | analysis | prints |
 |---|---|---|---|---|
-| eota_ac | tb_eota_ac.sch | eota_ac.spice | op and AC at 50 MHz at 11 VC points, 0.60 to 0.85 V in 25 mV steps | `r_ohm_N`, `phi_r_deg_N` (N = 0 at 0.60 V to 10 at 0.85 V); `r_lo_ohm`, `r_hi_ohm` from the post script |
+| eota_ac | tb_eota_ac.sch | eota_ac.spice | op and AC at 50 MHz at 11 VC points, 0.60 to 0.90 V in 30 mV steps | `r_ohm_N`, `phi_r_deg_N` (N = 0 at 0.60 V to 10 at 0.90 V); `r_lo_ohm`, `r_hi_ohm` from the post script |
 | eota_lin | tb_eota_lin.sch | eota_lin.spice | transient, 216 mV peak at 50 MHz on X, 200 ns settling, then 8 periods at 312.5 ps (64 points a period), at VC_lo and VC_hi | `thd_lo_db`, `thd_hi_db` |
 
 R is |Z| and φ_R the angle of Z = v(X)/i(VAMM), positive for an inductive
@@ -42,7 +42,8 @@ the run, so the R rows see no figure. The cases are run by
 The `fourier` figure reads the last period only. It was compared with a
 direct DFT of all 8 periods of the same linearized waveform, bins 16 to 72
 (harmonics 2 to 9) against bin 8. The two readings on the schematic at tt,
-27 °C, 1.6 V are given below.
+27 °C, 1.6 V are given below. They were taken on the first kag_eota netlist,
+whose window ended at 0.85 V and which had no capacitors at XR and X.
 
 | point | `fourier` (last period) | DFT (8 periods) | difference |
 |---|---|---|---|
