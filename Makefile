@@ -69,6 +69,7 @@ test-checks: check-sizing
 	sh tests/predict/run_tests.sh
 	sh checks/predict_eota.sh
 	sh tests/eota/run_tests.sh
+	python3 -m unittest discover -s tests/crossings
 	@if [ -d tests/guard_ring ]; then $(PYTHON_EXE) -m unittest discover -s tests/guard_ring -v; fi
 
 .PHONY: all tables sizing check-sizing netlists rebuilt-views layouts check-ring signoff test test-tool test-checks
