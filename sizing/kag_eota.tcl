@@ -35,9 +35,13 @@ lassign [::kagtune::arctan_r $span] r_lo_target r_hi_target
 # Sizes
 # --------------------------------------------------------------
 
+# The input pair is drawn as common-centroid units of 2 um, so its finger
+# count here is the layout's. The tails are drawn as two 2 um units too,
+# but stay one 4 um finger: the kit's bin for a 2 um finger at nf = 2 and
+# L = 1 um has a negative Pclm, which stops ngspice.
 set ota_sizes {
-    M1  {W 8  L 0.5  nf 2}
-    M2  {W 8  L 0.5  nf 2}
+    M1  {W 8  L 0.5  nf 4}
+    M2  {W 8  L 0.5  nf 4}
     M3  {W 8  L 0.5  nf 2}
     M4  {W 8  L 0.5  nf 2}
     M5  {W 16 L 0.35 nf 4}

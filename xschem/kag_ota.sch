@@ -61,7 +61,7 @@ N 350 110 380 110 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -100 0 0 {name=M1
 W=8
 L=0.5
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -75,7 +75,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -100 0 1 {name=M2
 W=8
 L=0.5
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

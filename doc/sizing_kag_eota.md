@@ -38,26 +38,26 @@ The least VDS - VDSAT of each saturated device over VC_lo and VC_hi and X at X0 
 
 | device | ss -40 1.52 | ff 125 1.52 | sf -40 1.52 | fs 125 1.52 |
 |---|---|---|---|---|
-| xdut.xo1.xm1 | +13 mV at 0.90 0.216 (short) | -52 mV at 0.90 0.216 (short) | -31 mV at 0.90 0.216 (short) | -45 mV at 0.90 0.216 (short) |
-| xdut.xo1.xm2 | +212 mV at 0.90 -0.216 | +116 mV at 0.90 -0.216 | +201 mV at 0.90 -0.216 | +135 mV at 0.90 -0.216 |
-| xdut.xo1.xm3 | -4 mV at 0.90 0.216 (short) | +256 mV at 0.90 0.216 | -94 mV at 0.90 0.216 (short) | +355 mV at 0.90 0.216 |
-| xdut.xo1.xm4 | +107 mV at 0.60 0.216 | -40 mV at 0.90 -0.216 (short) | +40 mV at 0.90 -0.216 (short) | +37 mV at 0.90 -0.216 (short) |
-| xdut.xo1.xm9 | +17 mV at 0.90 -0.216 (short) | -24 mV at 0.90 -0.216 (short) | +37 mV at 0.90 -0.216 (short) | -45 mV at 0.90 -0.216 (short) |
-| xdut.xo1.xm10 | +65 mV at 0.90 -0.216 | +28 mV at 0.90 -0.216 (short) | +94 mV at 0.90 -0.216 | +1 mV at 0.90 -0.216 (short) |
-| xdut.xo1.xm5 | +58 mV at 0.60 -0.216 | -322 mV at 0.90 -0.216 (short) | +143 mV at 0.60 -0.216 | -376 mV at 0.90 -0.216 (short) |
+| xdut.xo1.xm1 | +14 mV at 0.90 0.216 (short) | -52 mV at 0.90 0.216 (short) | -30 mV at 0.90 0.216 (short) | -44 mV at 0.90 0.216 (short) |
+| xdut.xo1.xm2 | +213 mV at 0.90 -0.216 | +117 mV at 0.90 -0.216 | +202 mV at 0.90 -0.216 | +136 mV at 0.90 -0.216 |
+| xdut.xo1.xm3 | -3 mV at 0.90 0.216 (short) | +256 mV at 0.90 0.216 | -94 mV at 0.90 0.216 (short) | +355 mV at 0.90 0.216 |
+| xdut.xo1.xm4 | +107 mV at 0.60 0.216 | -40 mV at 0.90 -0.216 (short) | +40 mV at 0.90 -0.216 (short) | +38 mV at 0.90 -0.216 (short) |
+| xdut.xo1.xm9 | +15 mV at 0.90 -0.216 (short) | -25 mV at 0.90 -0.216 (short) | +36 mV at 0.90 -0.216 (short) | -46 mV at 0.90 -0.216 (short) |
+| xdut.xo1.xm10 | +63 mV at 0.90 -0.216 | +27 mV at 0.90 -0.216 (short) | +93 mV at 0.90 -0.216 | -1 mV at 0.90 -0.216 (short) |
+| xdut.xo1.xm5 | +59 mV at 0.60 -0.216 | -322 mV at 0.90 -0.216 (short) | +144 mV at 0.60 -0.216 | -376 mV at 0.90 -0.216 (short) |
 | xdut.xo1.xm6 | +177 mV at 0.90 0.216 | -93 mV at 0.90 0.216 (short) | +162 mV at 0.90 0.216 | -91 mV at 0.90 0.216 (short) |
-| xdut.xo1.xm7 | -133 mV at 0.90 0.216 (short) | -195 mV at 0.90 0.216 (short) | -123 mV at 0.90 0.216 (short) | -221 mV at 0.90 0.216 (short) |
+| xdut.xo1.xm7 | -133 mV at 0.90 0.216 (short) | -195 mV at 0.90 0.216 (short) | -123 mV at 0.90 0.216 (short) | -220 mV at 0.90 0.216 (short) |
 | xdut.xo1.xm8 | -150 mV at 0.90 0.216 (short) | -202 mV at 0.90 0.216 (short) | -144 mV at 0.90 0.216 (short) | -218 mV at 0.90 0.216 (short) |
-| xdut.xo2.xm1 | +116 mV at 0.90 -0.216 | +46 mV at 0.90 -0.216 (short) | +98 mV at 0.90 -0.216 | +58 mV at 0.90 -0.216 |
-| xdut.xo2.xm2 | +12 mV at 0.90 0.216 (short) | -87 mV at 0.90 0.216 (short) | -4 mV at 0.90 0.216 (short) | -75 mV at 0.90 0.216 (short) |
-| xdut.xo2.xm3 | +113 mV at 0.90 -0.216 | +378 mV at 0.90 -0.216 | -4 mV at 0.90 -0.216 (short) | +492 mV at 0.90 -0.216 |
+| xdut.xo2.xm1 | +117 mV at 0.90 -0.216 | +47 mV at 0.90 -0.216 (short) | +99 mV at 0.90 -0.216 | +59 mV at 0.90 -0.216 |
+| xdut.xo2.xm2 | +13 mV at 0.90 0.216 (short) | -87 mV at 0.90 0.216 (short) | -3 mV at 0.90 0.216 (short) | -74 mV at 0.90 0.216 (short) |
+| xdut.xo2.xm3 | +114 mV at 0.90 -0.216 | +378 mV at 0.90 -0.216 | -3 mV at 0.90 -0.216 (short) | +492 mV at 0.90 -0.216 |
 | xdut.xo2.xm4 | +117 mV at 0.60 -0.216 | -19 mV at 0.60 -0.216 (short) | +76 mV at 0.60 -0.216 | +27 mV at 0.60 -0.216 (short) |
-| xdut.xo2.xm9 | +65 mV at 0.90 -0.216 | +30 mV at 0.90 -0.216 (short) | +92 mV at 0.90 -0.216 | +7 mV at 0.90 -0.216 (short) |
-| xdut.xo2.xm10 | +22 mV at 0.90 -0.216 (short) | -15 mV at 0.90 -0.216 (short) | +36 mV at 0.90 -0.216 (short) | -28 mV at 0.90 -0.216 (short) |
+| xdut.xo2.xm9 | +63 mV at 0.90 -0.216 | +29 mV at 0.90 -0.216 (short) | +91 mV at 0.90 -0.216 | +5 mV at 0.90 -0.216 (short) |
+| xdut.xo2.xm10 | +20 mV at 0.90 -0.216 (short) | -15 mV at 0.90 -0.216 (short) | +35 mV at 0.90 -0.216 (short) | -29 mV at 0.90 -0.216 (short) |
 | xdut.xo2.xm5 | +386 mV at 0.90 0.216 | -254 mV at 0.90 0.216 (short) | +443 mV at 0.90 0.216 | -306 mV at 0.90 0.216 (short) |
 | xdut.xo2.xm6 | +78 mV at 0.90 0.216 | -150 mV at 0.90 0.216 (short) | +75 mV at 0.90 0.216 | -155 mV at 0.90 0.216 (short) |
-| xdut.xo2.xm7 | -111 mV at 0.90 -0.216 (short) | -172 mV at 0.90 -0.216 (short) | -117 mV at 0.90 -0.216 (short) | -186 mV at 0.90 -0.216 (short) |
-| xdut.xo2.xm8 | -114 mV at 0.90 -0.216 (short) | -137 mV at 0.90 -0.216 (short) | -122 mV at 0.90 -0.216 (short) | -136 mV at 0.90 -0.216 (short) |
+| xdut.xo2.xm7 | -110 mV at 0.90 -0.216 (short) | -172 mV at 0.90 -0.216 (short) | -116 mV at 0.90 -0.216 (short) | -185 mV at 0.90 -0.216 (short) |
+| xdut.xo2.xm8 | -113 mV at 0.90 -0.216 (short) | -137 mV at 0.90 -0.216 (short) | -122 mV at 0.90 -0.216 (short) | -135 mV at 0.90 -0.216 (short) |
 | xdut.xmv | +260 mV at 0.90 -0.216 | +389 mV at 0.90 -0.216 | +136 mV at 0.90 -0.216 | +515 mV at 0.90 -0.216 |
 | xdut.xmnb | +529 mV at 0.60 -0.216 | +385 mV at 0.60 -0.216 | +492 mV at 0.60 -0.216 | +431 mV at 0.60 -0.216 |
 | xdut.xmncb | +524 mV at 0.90 -0.216 | +691 mV at 0.90 -0.216 | +451 mV at 0.90 -0.216 | +762 mV at 0.90 -0.216 |
