@@ -14,6 +14,7 @@ namespace eval eota {
     variable res_margin  1.0
     variable ring_margin 0.6
     variable ota_gap     0.8
+    variable tie_w       0.3
     variable heads  {}
     variable used   {}
     variable levels {}
@@ -348,6 +349,90 @@ proc eota::head {inst net} {
 }
 
 # ==============================================================
+# MOS capacitors
+# ==============================================================
+
+# One unit as the netlist gives it, gate contacts on top
+proc eota::cap_cell {inst} {
+    lassign [lib::unit_size $inst 1] fw nf
+    return [lib::mos_cell [dict get [lib::device $inst] model] $fw [lib::param $inst l] $nf top]
+}
+
+# Gate on one net, drain, source and body on VSS; placed with the top
+# of the cell at y and either its right edge or its gate pad at x.
+# The diffusion stripes are tied to the ring side nearer the cell.
+proc eota::cap {inst orient x y align ring} {
+    set dev [lib::device $inst]
+    lassign [dict get $dev nets] drain gate source body
+    if {$drain ne "VSS" || $source ne "VSS" || $body ne "VSS"} {
+        error "$inst: drawn as a capacitor with drain, source and body on VSS"
+    }
+    set known [array size ::lib::geom]
+    set cell [eota::cap_cell $inst]
+    if {[array size ::lib::geom] != $known} {error "$inst: cell not built before the top cell"}
+    set g $::lib::geom($cell)
+
+    # origin from the wanted edge
+    lassign [lib::xform [dict get $g solid] 0 0 $orient] sx0 sy0 sx1 sy1
+    set pad ""
+    foreach p [dict get $g pads] {set pad [lib::union $pad [lib::xform $p 0 0 $orient]]}
+    switch -- $align {
+        right   {set ox [expr {$x - $sx1}]}
+        pad     {set ox [expr {$x - ([lindex $pad 0] + [lindex $pad 2]) / 2}]}
+        default {error "unknown alignment '$align'"}
+    }
+    set oy [expr {$y - $sy1}]
+    lib::place_cell $cell $ox $oy $orient
+    set solid [lib::xform [dict get $g solid] $ox $oy $orient]
+    set strap [lib::xform $pad $ox $oy ""]
+    set stripes {}
+    foreach s [dict get $g stripes] {lappend stripes [lib::xform $s $ox $oy $orient]}
+
+    # inside the ring, clear of the bias block
+    lassign $solid x0 y0 x1 y1
+    if {$x0 < [lindex [dict get $ring w] 2] || $x1 > [lindex [dict get $ring e] 0] ||
+        $y0 < [lindex [dict get $ring s] 3] || $y1 > [lindex [dict get $ring n] 1]} {
+        error "$inst lies outside the guard ring"
+    }
+    if {[lib::overlaps $solid [lib::grow $::lib::outline [lib::iu $::lib::tap_gap]]]} {
+        error "$inst overlaps the bias block"
+    }
+
+    # gate strap
+    lib::rect m1 {*}$strap
+
+    # stripe bar on the side away from the gate, lead to the ring.
+    # The bar stays off the gate ends and stubs reach back to the
+    # stripes, because the ring check counts a gate under ring metal
+    # as outside the ring.
+    set w [lib::iu $::eota::tie_w]
+    set lap [lib::iu 0.05]
+    set gap [lib::iu 0.14]
+    lassign [lib::bbox_of [dict create m1 $stripes] .] tx0 ty0 tx1 ty1
+    if {[lindex $strap 1] >= $ty1} {
+        set bar [list $tx0 [expr {$ty0 - $gap - $w}] $tx1 [expr {$ty0 - $gap}]]
+        foreach r $stripes {
+            lib::rect m1 [lindex $r 0] [expr {$ty0 - $gap}] [lindex $r 2] [expr {[lindex $r 1] + $lap}]
+        }
+    } elseif {[lindex $strap 0] >= $tx1} {
+        set bar [list [expr {$tx0 - $gap - $w}] $ty0 [expr {$tx0 - $gap}] $ty1]
+        foreach r $stripes {
+            lib::rect m1 [expr {$tx0 - $gap}] [lindex $r 1] [expr {[lindex $r 0] + $lap}] [lindex $r 3]
+        }
+    } else {
+        error "$inst: gate pads neither above nor east of the stripes"
+    }
+    lib::rect m1 {*}$bar
+    lassign $bar bx0 by0 bx1 by1
+    set side [expr {$bx0 + $bx1 < 0 ? "w" : "e"}]
+    set band [dict get $ring $side]
+    set rx [expr {([lindex $band 0] + [lindex $band 2]) / 2}]
+    set yc [expr {($by0 + $by1) / 2}]
+    lib::rect m1 [expr {min($rx, $bx0)}] [expr {$yc - $w / 2}] [expr {max($rx, $bx1)}] [expr {$yc + $w / 2}]
+    return $strap
+}
+
+# ==============================================================
 # Generator
 # ==============================================================
 
@@ -367,6 +452,7 @@ if {[catch {
         set model [dict get [lib::device $inst] model]
         lib::res_cell $model [dict get [sky130::${model}_defaults] w] [lib::param $inst l]
     }
+    foreach inst {XMCXR XMCX} {eota::cap_cell $inst}
     lib::build VSS VDD 0
     lassign $::lib::outline bx0 by0 bx1 by1
 
@@ -519,6 +605,19 @@ if {[catch {
     set x(VI)  [eota::slot [expr {$vi0 - [lib::iu 0.2]}] [list [list $xl [expr {$vi0 + [lib::iu 0.3]}]]]]
     set x(NBS) [eota::slot [eota::middle NBS track] $anywhere]
     set x(NCS) [eota::slot [eota::middle NCS track] $anywhere]
+
+    # MOS capacitors in the bands beside the bias block: XMCXR under
+    # the XR column, XMCX under the X hop of OTA1. XMCX lies on its
+    # side to fit above the VDD track and keep X short.
+    set top [expr {$oy0 - [lib::iu $::eota::ring_margin]}]
+    set strap [eota::cap XMCXR "" [expr {$xr - [lib::iu $::eota::ring_margin]}] $top right $ring]
+    if {[lindex $strap 0] > $x(XR) || [lindex $strap 2] < $x(XR)} {error "XMCXR strap misses the XR column"}
+    lappend ::lib::features [dict create net XR layer m1 rect $strap kind strap row caps]
+    set strap [eota::cap XMCX 90 $hop(X) $top pad $ring]
+    set yc [expr {([lindex $strap 1] + [lindex $strap 3]) / 2}]
+    lib::via_stack $hop(X) $yc m3 v
+    eota::m3 $hop(X) $yc $level(Xs)
+
     foreach net {VDD VCN1 VCN2 XR Y SB RBB SV SS VCP NB EN PD VI NBS NCS} {
         lib::column $net [expr {$x($net) * $::lib::grid}]
     }
