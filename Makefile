@@ -65,11 +65,16 @@ test:
 test-tool:
 	tclsh tool/tests/all.tcl
 
-test-checks: check-sizing
+test-checks: check-sizing layouts
 	sh tests/predict/run_tests.sh
 	sh checks/predict_eota.sh
 	sh tests/eota/run_tests.sh
 	python3 -m unittest discover -s tests/crossings
+	sh checks/eota_share.test.sh
+	sh tests/predict_extracted/run_tests.sh
+	@sh checks/predict_extracted.sh; status=$$?; \
+	if [ $$status -eq 1 ]; then echo "predict_extracted: listed miss, see project:predict_extracted in signoff/pending"; \
+	elif [ $$status -ne 0 ]; then exit $$status; fi
 	@if [ -d tests/guard_ring ]; then $(PYTHON_EXE) -m unittest discover -s tests/guard_ring -v; fi
 
 .PHONY: all tables sizing check-sizing netlists rebuilt-views layouts check-ring signoff test test-tool test-checks

@@ -12,6 +12,16 @@ run=$root/build/predict
 netlist=$root/netlist/kag_eota.spice
 lib=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 [ -f "$predicted" ] || { echo "predict_eota: $predicted is missing; run tclsh sizing/kag_eota.tcl"; exit 2; }
+
+fail() {
+    echo "predict_eota: $1"
+    exit 2
+}
+
+# VC points of the sizing's prediction, VC_hi last
+vc_points=$(sed -n 's/^R@VC=\([0-9.]*\)\tr\t.*/\1/p' "$predicted" | tr '\n' ' ')
+vc_hi=$(printf '%s\n' $vc_points | tail -n 1)
+[ "$(printf '%s\n' $vc_points | wc -l)" -eq 11 ] || fail "$predicted does not hold R at 11 VC points"
 [ -f "$netlist" ] || { echo "predict_eota: $netlist is missing"; exit 2; }
 rm -rf "$run"
 mkdir -p "$run"
@@ -25,7 +35,7 @@ mkdir -p "$run"
     echo "XDUT VDD 0 X XR VC PD kag_eota"
     echo "VDD VDD 0 1.6"
     echo "VPD PD 0 0"
-    echo "VC VC 0 0.90"
+    echo "VC VC 0 $vc_hi"
     echo ".end"
 } > "$run/op.spice"
 tclsh "$root/tool/kagtune" opdump --deck "$run/op.spice" --out "$run/op.txt" --run "$run/opdump" --quantities id,gm,gmbs
@@ -44,7 +54,7 @@ tclsh "$root/tool/kagtune" opdump --deck "$run/op.spice" --out "$run/op.txt" --r
     echo ".control"
     echo "set num_threads=1"
     echo "set temp=27"
-    echo "foreach vc 0.600 0.630 0.660 0.690 0.720 0.750 0.780 0.810 0.840 0.870 0.900"
+    echo "foreach vc $vc_points"
     echo "  alter vc dc=\$vc"
     echo "  ac lin 1 1meg 1meg"
     echo "  let r = mag(-1/i(vx))"

@@ -28,6 +28,11 @@ if [ $# -eq 1 ]; then
     grep -q '^\.subckt kag_eota ' "$extracted" || fail "$extracted holds no .subckt kag_eota"
 fi
 [ -f "$predicted" ] || fail "$predicted is missing; run tclsh sizing/kag_eota.tcl"
+
+# VC points of the sizing's prediction, VC_hi last
+vc_points=$(sed -n 's/^R@VC=\([0-9.]*\)\tr\t.*/\1/p' "$predicted" | tr '\n' ' ')
+vc_hi=$(printf '%s\n' $vc_points | tail -n 1)
+[ "$(printf '%s\n' $vc_points | wc -l)" -eq 11 ] || fail "$predicted does not hold R at 11 VC points"
 [ -f "$schematic" ] || fail "$schematic is missing"
 if [ $# -eq 0 ]; then
     extracted=$root/build/extracted/kag_eota.spice
@@ -48,7 +53,7 @@ mkdir -p "$run"
     echo "XDUT VDD 0 X XR VC PD kag_eota"
     echo "VDD VDD 0 1.6"
     echo "VPD PD 0 0"
-    echo "VC VC 0 0.85"
+    echo "VC VC 0 $vc_hi"
     echo ".end"
 } > "$run/op.spice"
 tclsh "$root/tool/kagtune" opdump --deck "$run/op.spice" --out "$run/devices.txt" \
@@ -73,7 +78,7 @@ tclsh "$root/tool/kagtune" opdump --deck "$run/op.spice" --out "$run/devices.txt
     echo ".control"
     echo "set num_threads=1"
     echo "set temp=27"
-    echo "foreach vc 0.600 0.625 0.650 0.675 0.700 0.725 0.750 0.775 0.800 0.825 0.850"
+    echo "foreach vc $vc_points"
     echo "  alter vc dc=\$vc"
     echo "  ac lin 1 1meg 1meg"
     echo "  let r = mag(-1/i(vx))"

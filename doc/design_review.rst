@@ -28,7 +28,9 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
      - DDCC2 lag and Cx give 1.09 dB of gain deviation
      - high
      - flatness budget in the tool
-     - kag_ddcc step; not built (``project:kag_ddcc``)
+     - ``tclsh tool/kagtune flatness --theta 8.6 --cx 0 --x 0.2 5`` prints
+       1.09 in ``flatness.test``, checked against an ngspice all-pass of
+       controlled sources; the ddcc_ac bench of θ waits for kag_ddcc
    * - R3
      - phase wraps at −180°, settling resolved once a period
      - high
@@ -64,7 +66,7 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
      - current budget ignores temperature
      - medium
      - current at ff, 125 °C, 1.68 V, VC_hi
-     - ``benches/crossings.sh``: kag_eota draws 563 µA at ff, −40 °C, 1.68 V,
+     - ``benches/crossings.sh``: kag_eota draws 642 µA at ff, −40 °C, 1.68 V,
        VC_hi; the tool's budget is issue 3 (``project:current_budget``)
    * - R9
      - wake budgeted at tt; the MIM floats in power-down
@@ -80,9 +82,12 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
    * - R11
      - the EOTA is not resistive at 50 MHz
      - high
-     - angle in the flatness budget; loop poles sized for it
-     - ``eota_ac`` prints ``phi_r_deg`` at every point: +31° to +45° at tt
-       (``project:eota_angle``)
+     - angle in the flatness budget; XR decoupled by 1 pF, since the input
+       pairs' gates had made it move with X, and 100 fF at X against the
+       remaining inductive angle
+     - ``eota_ac`` prints ``phi_r_deg`` at every point; the ``eota_share`` rows
+       hold the EOTA's share to 0.2 dB (``project:eota_angle``,
+       ``kagtune:spec:eota_share*``); ``doc/crossings.md``
    * - R12
      - lookup between grid lengths is up to 25% off
      - high
@@ -92,23 +97,26 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
      - an angle bar per VC point does not bound the deviation
      - medium
      - the deviation itself is the budget
-     - issue 7 (``project:eota_angle``)
+     - ``tool/tests/flatness.test``: the review's case (θ = 3°, Cx = 30 fF,
+       φ_R of +2° at x = 0.2 and −2° at x = 1.35) gives 1.02 dB
    * - R14
      - ±2° on φ_R is out of reach at high x
      - high
      - the EOTA's own row is its share of the deviation
-     - issue 7 (``project:eota_angle``)
+     - ``eota_share`` rows at tt and two extremes (0.2 dB); ``flatness.test``
+       holds the review's C_E = 25 fF case at 0.22 dB
    * - R15
      - THD shares of −34 dB do not add up to −26 dB
      - high
      - shares referred to OUT; EOTA ≤ −36 dB at X
-     - ``eota_lin`` rows ``thd_lo`` and ``thd_hi``: −14.4 and −19.5 dB at tt,
-       missed (``kagtune:spec:thd_*``)
+     - ``eota_lin`` rows ``thd_lo`` and ``thd_hi``: −15.4 and −20.7 dB at tt
+       extracted, missed (``kagtune:spec:thd_*``)
    * - R16
      - a gain error between the all-pass paths
      - medium
      - \|ε\| ≤ 0.5% per path
-     - kag_ddcc step; not built (``project:kag_ddcc``)
+     - ``flatness.test`` takes ε (the review's 0.79, 1.13 and 1.56 dB); the
+       ddcc_ac rows wait for kag_ddcc (``project:kag_ddcc``)
    * - R17
      - the EOTA's linear range falls with its tail current: at VC_lo each tail
        device carries 6 µA and OTA1's degenerated pair takes ±216 mV at X, so
@@ -117,7 +125,8 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
      - not fixed in this step; an attenuated, level-shifted OTA1 input (section
        2 of the plan) or a larger degeneration with more current at VC_lo goes
        back to review
-     - ``eota_lin`` rows (``kagtune:spec:thd_*``)
+     - ``eota_lin`` rows (``kagtune:spec:thd_*``); cause and five attempts in
+       ``doc/eota_linearity.md``
 
 2. Cases of the second review
 =============================

@@ -18,7 +18,9 @@ The benches, their decks and the figures they print are listed below.
 
 | bench | schematic | deck | analysis | prints |
 |---|---|---|---|---|
-| eota_ac | tb_eota_ac.sch | eota_ac.spice | op and AC at 50 MHz at 11 VC points, 0.60 to 0.90 V in 30 mV steps | `r_ohm_N`, `phi_r_deg_N` (N = 0 at 0.60 V to 10 at 0.90 V); `r_lo_ohm`, `r_hi_ohm` from the post script |
+| eota_ac | tb_eota_ac.sch | eota_ac.spice | op and AC at 50 MHz and 1 MHz at 11 VC points, 0.60 to 0.90 V in 30 mV steps | `r_ohm_N`, `phi_r_deg_N` (N = 0 at 0.60 V to 10 at 0.90 V), `r_lo_1mhz_ohm`, `r_hi_1mhz_ohm`; `r_lo_ohm`, `r_hi_ohm` from the post script |
+| eota_r | tb_eota_ac.sch | eota_ac.spice | the eota_ac deck with no post script, so that a folding curve still gives the 1 MHz figures | `r_lo_1mhz_ohm`, `r_hi_1mhz_ohm` |
+| eota_share | tb_eota_ac.sch | eota_ac.spice | the eota_ac deck; the post script `checks/eota_share.py` takes the tool's flatness over the bench's own angles, θ = 0, Cx = 0 | `eota_share_db` |
 | eota_lin | tb_eota_lin.sch | eota_lin.spice | transient, 216 mV peak at 50 MHz on X, 200 ns settling, then 8 periods at 312.5 ps (64 points a period), at VC_lo and VC_hi | `thd_lo_db`, `thd_hi_db` |
 
 R is |Z| and φ_R the angle of Z = v(X)/i(VAMM), positive for an inductive
