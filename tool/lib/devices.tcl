@@ -177,6 +177,31 @@ proc ::kagtune::device_limits {device} {
     return [dict create lmin $lmin lmax $lmax wmin $wmin wmax $wmax]
 }
 
+# W bin edges of the device, rising, in um.
+proc ::kagtune::width_edges {device} {
+    set edges {}
+    foreach bin [device_bins $device] {
+        lassign $bin -> -> -> w0 w1
+        lappend edges [format %.6g $w0] [format %.6g $w1]
+    }
+    return [lsort -real -unique $edges]
+}
+
+# The W bin that holds the width, as {low high} in um.
+proc ::kagtune::width_bin {device w} {
+    set w [number "W of $device" $w]
+    set edges [width_edges $device]
+    for {set index 1} {$index < [llength $edges]} {incr index} {
+        set low [lindex $edges [expr {$index - 1}]]
+        set high [lindex $edges $index]
+        if {[in_bin $w $low $high]} {
+            return [list $low $high]
+        }
+    }
+    return -code error "$device W=[format_um $w] um: no W bin holds this width\
+        (edges [join $edges {, }] um)"
+}
+
 # ngspice takes a bin when min <= size < max, so the upper edge of the top
 # bin is refused (nfet_03v3_nvt stops at L = 0.908 um exactly).
 proc ::kagtune::in_bin {value low high} {

@@ -35,11 +35,13 @@ proc ::kagtune::run_folder {base index} {
 # ------------------------------------------------------------------------------
 
 # Runs every job, at most $workers at a time. A job is a dict with keys
-# name, deck (text) and optionally outputs (files removed before the run)
-# and collect (a command prefix called with the run folder and the job once
-# ngspice ends). Returns a dict name -> result
-# holding status (ok or failed), message, seconds and folder. A prefix such
-# as {/usr/bin/time -v -o time.txt} is placed before ngspice.
+# name, deck (text) and optionally outputs (files removed before the run),
+# collect (a command prefix called in this process with the run folder and
+# the job once ngspice ends) and finish (a command run in the run folder
+# once ngspice ends, as a child process, so that the post-processing of
+# several decks runs side by side). Returns a dict name -> result holding
+# status (ok or failed), message, seconds and folder. A prefix such as
+# {/usr/bin/time -v -o time.txt} is placed before ngspice.
 proc ::kagtune::run_pool {jobs workers base {prefix {}}} {
     variable pool_results
     variable pool_running
@@ -78,9 +80,7 @@ proc ::kagtune::run_pool {jobs workers base {prefix {}}} {
 }
 
 proc ::kagtune::start_job {token job folder prefix} {
-    variable pool_results
     variable pool_running
-    variable pool_released
     set name [dict get $job name]
     set deck [file join $folder $name.spice]
     set channel [open $deck w]
@@ -92,30 +92,32 @@ proc ::kagtune::start_job {token job folder prefix} {
             file delete -force [file join $folder $output]
         }
     }
+    set log [open [file join $folder $name.log] w]
+    incr pool_running($token)
+    start_stage $token $job $folder $log [clock milliseconds] ngspice \
+        [list {*}$prefix ngspice -b $name.spice]
+}
 
+# Starts one child process of a job in its run folder; its output goes to
+# the job's log.
+proc ::kagtune::start_stage {token job folder log started stage command} {
     set here [pwd]
     cd $folder
-    set command [list {*}$prefix ngspice -b $name.spice]
     set failed [catch {open |[concat $command [list 2>@1]] r} pipe]
     cd $here
     if {$failed} {
-        dict set pool_results($token) $name \
-            [dict create status failed message "cannot start ngspice: $pipe" seconds 0 folder $folder]
-        lappend pool_released($token) $folder
+        close $log
+        job_done $token $job $folder $started failed "cannot start $stage: $pipe"
         return
     }
     fconfigure $pipe -blocking 0
-    set log [open [file join $folder $name.log] w]
-    incr pool_running($token)
     fileevent $pipe readable [list ::kagtune::job_output $token $job $folder $pipe $log \
-        [clock milliseconds]]
+        $started $stage]
 }
 
-proc ::kagtune::job_output {token job folder pipe log started} {
-    variable pool_results
-    variable pool_running
-    variable pool_released
-    puts -nonewline $log [read $pipe]
+proc ::kagtune::job_output {token job folder pipe log started stage} {
+    set text [read $pipe]
+    puts -nonewline $log $text
     if {![eof $pipe]} {
         return
     }
@@ -124,27 +126,48 @@ proc ::kagtune::job_output {token job folder pipe log started} {
     set message ""
     if {[catch {close $pipe} problem]} {
         set status failed
-        set message "ngspice stopped: [string trim $problem]"
+        set message "$stage stopped: [string trim $problem]"
     }
-    close $log
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set name [dict get $job name]
 
-    set logtext [read_text [file join $folder $name.log]]
-    foreach pattern {{could not find a valid modelname} {[Ee]rror[: ]} {no simulations run}} {
-        if {[regexp -line "^.*$pattern.*$" $logtext line]} {
-            set status failed
-            set message [string trimleft "$message; ngspice reported: [string trim $line]" "; "]
-            break
+    if {$stage eq "ngspice"} {
+        close $log
+        set logtext [read_text [file join $folder $name.log]]
+        foreach pattern {{could not find a valid modelname} {[Ee]rror[: ]} {no simulations run}} {
+            if {[regexp -line "^.*$pattern.*$" $logtext line]} {
+                set status failed
+                set message [string trimleft "$message; ngspice reported: [string trim $line]" "; "]
+                break
+            }
+        }
+        if {$status eq "ok" && [dict exists $job collect]} {
+            if {[catch {{*}[dict get $job collect] $folder $job} problem]} {
+                set status failed
+                set message $problem
+            }
+        }
+        if {$status eq "ok" && [dict exists $job finish]} {
+            set log [open [file join $folder $name.log] a]
+            start_stage $token $job $folder $log $started finish [dict get $job finish]
+            return
+        }
+    } else {
+        close $log
+        if {$status ne "ok"} {
+            # last line the finish step printed
+            set lines [split [string trim [read_text [file join $folder $name.log]]] \n]
+            set message "[lindex $lines end]"
         }
     }
-    if {$status eq "ok" && [dict exists $job collect]} {
-        if {[catch {{*}[dict get $job collect] $folder $job} problem]} {
-            set status failed
-            set message $problem
-        }
-    }
-    dict set pool_results($token) $name \
+    job_done $token $job $folder $started $status $message
+}
+
+proc ::kagtune::job_done {token job folder started status message} {
+    variable pool_results
+    variable pool_running
+    variable pool_released
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    dict set pool_results($token) [dict get $job name] \
         [dict create status $status message $message seconds $seconds folder $folder]
     incr pool_running($token) -1
     lappend pool_released($token) $folder

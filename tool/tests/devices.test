@@ -116,6 +116,24 @@ test devices-2.10 {a size on an inner bin edge takes the upper bin} -body {
 # Unknown names and broken kits
 # ------------------------------------------------------------------------------
 
+test devices-2.11 {W bin edges of each device, as read from the kit} -body {
+    lmap device {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt} {::kagtune::width_edges $device}
+} -result {{0.42 1 3 5 7 1010} {0.42 0.55 1 3 5 7 1010} {0.42 0.7 1 4 101}}
+
+test devices-2.12 {the widths the cells use fall in these W bins} -body {
+    list [lmap w {1 2 4 5} {::kagtune::width_bin nfet_01v8_lvt $w}] \
+        [lmap w {1 3 4} {::kagtune::width_bin pfet_01v8_lvt $w}]
+} -result {{{1 3} {1 3} {3 5} {5 7}} {{1 3} {3 5} {3 5}}}
+
+test devices-2.13 {a W on a bin edge takes the upper bin, just below the lower} -body {
+    list [::kagtune::width_bin pfet_01v8_lvt 5] [::kagtune::width_bin pfet_01v8_lvt 4.9999]
+} -result {{5 7} {3 5}}
+
+test devices-2.14 {a W past the top edge or below Wmin has no bin} -body {
+    list [catch {::kagtune::width_bin nfet_03v3_nvt 101} one] $one \
+        [catch {::kagtune::width_bin nfet_01v8_lvt 0.4199} two] $two
+} -result {1 {nfet_03v3_nvt W=101 um: no W bin holds this width (edges 0.42, 0.7, 1, 4, 101 um)} 1 {nfet_01v8_lvt W=0.4199 um: no W bin holds this width (edges 0.42, 1, 3, 5, 7, 1010 um)}}
+
 test devices-3.1 {unknown device is refused} -body {
     refusal nfet_01v8_xyz 1 1
 } -match glob -result {device nfet_01v8_xyz is not known*}

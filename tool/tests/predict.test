@@ -108,7 +108,7 @@ test predict-2.5 {VDS just past the grid} -body {
 
 test predict-2.6 {L just past the grid} -body {
     refusal past_l.tsv
-} -match glob -result {*/past_l.tsv:4: xo1.xm1: nfet_01v8_lvt: l 2.001 um is outside the table grid 0.15..2 um}
+} -match glob -result {*/past_l.tsv:4: xo1.xm1: nfet_01v8_lvt: l 4.201 um is outside the table grid 0.15..4.2 um}
 
 test predict-2.7 {VSB just past the grid} -body {
     refusal past_vsb.tsv
