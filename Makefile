@@ -9,7 +9,7 @@ all: tables sizing netlists layouts signoff
 
 # tables
 tables:
-	tclsh tool/kagtune tables --corner tt --temp 27
+	tclsh tool/kagtune tables
 
 # sizing: sizes into the schematics, prediction and margin report
 sizing: tables
@@ -72,9 +72,10 @@ test-checks: check-sizing layouts
 	python3 -m unittest discover -s tests/crossings
 	sh checks/eota_share.test.sh
 	sh tests/predict_extracted/run_tests.sh
-	@sh checks/predict_extracted.sh; status=$$?; \
-	if [ $$status -eq 1 ]; then echo "predict_extracted: listed miss, see project:predict_extracted in signoff/pending"; \
-	elif [ $$status -ne 0 ]; then exit $$status; fi
+	sh tests/listed_miss/run_tests.sh
+	sh checks/predict_eota.sh ff 125 1.52
+	sh checks/listed_miss.sh project:predict_crossing sh checks/predict_eota.sh ss -40 1.52
+	sh checks/listed_miss.sh project:predict_extracted sh checks/predict_extracted.sh
 	@if [ -d tests/guard_ring ]; then $(PYTHON_EXE) -m unittest discover -s tests/guard_ring -v; fi
 
 .PHONY: all tables sizing check-sizing netlists rebuilt-views layouts check-ring signoff test test-tool test-checks

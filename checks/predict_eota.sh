@@ -2,13 +2,20 @@
 # ==============================================================
 # predict_eota.sh -- kag_eota operating point against the tool
 # ==============================================================
-# Runs the sizing's prediction (build/sizing/kag_eota.predicted.tsv)
-# against ngspice on netlist/kag_eota.spice at tt, 27 C, 1.6 V:
-# device gm and ID at VC_hi, and R at 1 MHz at each VC point.
+# Usage: sh checks/predict_eota.sh [PROCESS TEMP VDD]
+# Runs the sizing's prediction against ngspice on netlist/kag_eota.spice:
+# device gm and ID at VC_hi, and R at 1 MHz at each VC point. Without
+# arguments the point is tt, 27 C, 1.6 V; passives are nominal.
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
-predicted=$root/build/sizing/kag_eota.predicted.tsv
-run=$root/build/predict
+case $# in
+    0) process=tt temp=27 vdd=1.6
+       predicted=$root/build/sizing/kag_eota.predicted.tsv ;;
+    3) process=$1 temp=$2 vdd=$3
+       predicted=$root/build/sizing/kag_eota.predicted.${1}_${2}_${3}_nom.tsv ;;
+    *) echo "usage: sh checks/predict_eota.sh [PROCESS TEMP VDD]"; exit 2 ;;
+esac
+run=$root/build/predict/${process}_${temp}_${vdd}
 netlist=$root/netlist/kag_eota.spice
 lib=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 [ -f "$predicted" ] || { echo "predict_eota: $predicted is missing; run tclsh sizing/kag_eota.tcl"; exit 2; }
@@ -29,11 +36,11 @@ mkdir -p "$run"
 # operating point at VC_hi
 {
     echo "* kag_eota operating point"
-    echo ".lib $lib tt"
-    echo ".temp 27"
+    echo ".lib $lib $process"
+    echo ".temp $temp"
     grep -v '^\.include' "$netlist"
     echo "XDUT VDD 0 X XR VC PD kag_eota"
-    echo "VDD VDD 0 1.6"
+    echo "VDD VDD 0 $vdd"
     echo "VPD PD 0 0"
     echo "VC VC 0 $vc_hi"
     echo ".end"
@@ -43,17 +50,17 @@ tclsh "$root/tool/kagtune" opdump --deck "$run/op.spice" --out "$run/op.txt" --r
 # R at each VC point, 1 MHz
 {
     echo "* kag_eota R against VC"
-    echo ".lib $lib tt"
+    echo ".lib $lib $process"
     grep -v '^\.include' "$netlist"
     echo "XDUT VDD 0 X XR VC PD kag_eota"
-    echo "VDD VDD 0 1.6"
+    echo "VDD VDD 0 $vdd"
     echo "VPD PD 0 0"
     echo "VC VC 0 0.6"
     echo "VX DRIVE 0 dc 0 ac 1"
     echo "CX DRIVE X 1"
     echo ".control"
     echo "set num_threads=1"
-    echo "set temp=27"
+    echo "set temp=$temp"
     echo "foreach vc $vc_points"
     echo "  alter vc dc=\$vc"
     echo "  ac lin 1 1meg 1meg"

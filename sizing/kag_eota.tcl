@@ -121,47 +121,75 @@ proc run_ngspice {folder deck} {
 }
 
 set lib [file join [::kagtune::pdk_root] sky130A libs.tech combined sky130.lib.spice]
+set kit_models [file join [::kagtune::pdk_root] sky130A libs.tech combined continuous]
 set resistors {RA RB R1 R2 R3 R4 RS RD}
-set deck "* resistor values\n.lib $lib tt\nVt T 0 1\n"
-set control ".control\nset num_threads=1\nop\n"
-foreach name $resistors {
-    set length [expr {$name eq "RD" ? [size $ota_sizes RD L] : [size $eota_sizes $name L]}]
-    append deck "X$name T N$name 0 sky130_fd_pr__res_high_po_0p69 L=$length mult=1\nV$name N$name 0 0\n"
-    append control "let r = 1/i(v$name)\necho \"res $name \$&r\"\n"
-}
-append deck "$control.endc\n.end\n"
-set text [run_ngspice [file join $out resistors] $deck]
-set ohms [dict create]
-foreach line [split $text \n] {
-    if {[regexp {^res (\S+) (\S+)} $line -> name value]} {
-        dict set ohms $name $value
-    }
-}
-foreach name $resistors {
-    if {![dict exists $ohms $name]} {
-        error "resistor $name: no value in [file join $out resistors deck.sp]"
-    }
-}
-set rconv [expr {1.0 / (1.0 / [dict get $ohms RA] + 1.0 / [dict get $ohms RB])}]
-set rd [dict get $ohms RD]
-set rs [dict get $ohms RS]
+set cache [dict create]
 
-# levels from the reference string
-set string_total [expr {[dict get $ohms R1] + [dict get $ohms R2] + [dict get $ohms R3] + 4 * [dict get $ohms R4]}]
-set xr   [expr {$vdd * 4 * [dict get $ohms R4] / $string_total}]
-set vcn1 [expr {$vdd * (1 - [dict get $ohms R1] / $string_total)}]
-set vcn2 [expr {$vdd * (1 - ([dict get $ohms R1] + [dict get $ohms R2]) / $string_total)}]
-set i_string [expr {$vdd / $string_total}]
-set i_divider [expr {$vdd / ([dict get $ohms RA] + [dict get $ohms RB])}]
+# resistor values and the MIM's capacitance against nominal, at one
+# passive corner and temperature
+proc passive_values {passives temp} {
+    global cache kit_models resistors ota_sizes eota_sizes out
+    if {[dict exists $cache $passives,$temp]} {
+        return [dict get $cache $passives,$temp]
+    }
+    set deck "* passive values, $passives, $temp C\n"
+    append deck ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n"
+    foreach file [list parameters_fet_tt parameters_res_$passives parameters_cap_$passives \
+            models_global models_resistors models_capacitors] {
+        append deck ".include [file join $kit_models $file.spice]\n"
+    }
+    append deck ".include [file join $kit_models .. rescap sky130_fd_pr__model__res.model.spice]\n"
+    append deck ".temp $temp\nVt T 0 1\nXC C 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1\nVC C 0 dc 0 ac 1\n"
+    set control ".control\nset num_threads=1\nop\n"
+    foreach name $resistors {
+        set length [expr {$name eq "RD" ? [size $ota_sizes RD L] : [size $eota_sizes $name L]}]
+        append deck "X$name T N$name 0 sky130_fd_pr__res_high_po_0p69 L=$length mult=1\nV$name N$name 0 0\n"
+        append control "let r = 1/i(v$name)\necho \"res $name \$&r\"\n"
+    }
+    append control "ac lin 1 1meg 1meg\nlet c = mag(i(vc))/(2*pi*1e6)\necho \"cap \$&c\"\n"
+    append deck "$control.endc\n.end\n"
+    set text [run_ngspice [file join $out passives $passives$temp] $deck]
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^res (\S+) (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict set values $name $value
+        } elseif {[regexp {^cap (\S+)$} $line -> value] && [string is double -strict $value]} {
+            dict set values cap $value
+        }
+    }
+    foreach name [concat $resistors cap] {
+        if {![dict exists $values $name]} {
+            error "$name: no value at $passives, $temp C in [file join $out passives $passives$temp deck.sp]"
+        }
+    }
+    dict set cache $passives,$temp $values
+    return $values
+}
 
 # --------------------------------------------------------------
 # Bias chain from the tables
 # --------------------------------------------------------------
 
-set corner tt
-set temp   27
 set nfet   nfet_01v8_lvt
 set pfet   pfet_01v8_lvt
+
+# one operating point of process, temperature, supply and passives
+proc model_setup {process temperature supply passives} {
+    global corner temp vdd ohms rconv rd rs xr vcn1 vcn2 i_string i_divider
+    set corner $process
+    set temp $temperature
+    set vdd $supply
+    set ohms [passive_values $passives $temperature]
+    set rconv [expr {1.0 / (1.0 / [dict get $ohms RA] + 1.0 / [dict get $ohms RB])}]
+    set rd [dict get $ohms RD]
+    set rs [dict get $ohms RS]
+    set total [expr {[dict get $ohms R1] + [dict get $ohms R2] + [dict get $ohms R3] + 4 * [dict get $ohms R4]}]
+    set xr   [expr {$vdd * 4 * [dict get $ohms R4] / $total}]
+    set vcn1 [expr {$vdd * (1 - [dict get $ohms R1] / $total)}]
+    set vcn2 [expr {$vdd * (1 - ([dict get $ohms R1] + [dict get $ohms R2]) / $total)}]
+    set i_string [expr {$vdd / $total}]
+    set i_divider [expr {$vdd / ([dict get $ohms RA] + [dict get $ohms RB])}]
+}
 
 proc clamp {value low high} {
     return [expr {min($high, max($low, $value))}]
@@ -169,16 +197,19 @@ proc clamp {value low high} {
 
 # VGS of a device carrying current (pfet in magnitudes)
 proc vgs_for {device l w current vds vsb} {
-    return [::kagtune::lookup $device tt 27 vgs -l $l -vds [clamp $vds 0.05 1.6] \
+    global corner temp
+    return [::kagtune::lookup $device $corner $temp vgs -l $l -vds [clamp $vds 0.05 1.6] \
         -vsb [clamp $vsb 0 0.6] -id_w [expr {$current / $w}]]
 }
 proc gm_for {device l w current vds vsb} {
-    set gmid [::kagtune::lookup $device tt 27 gm_id -l $l -vds [clamp $vds 0.05 1.6] \
+    global corner temp
+    set gmid [::kagtune::lookup $device $corner $temp gm_id -l $l -vds [clamp $vds 0.05 1.6] \
         -vsb [clamp $vsb 0 0.6] -id_w [expr {$current / $w}]]
     return [expr {$gmid * $current}]
 }
 proc id_at {device l w vgs vds vsb} {
-    return [expr {$w * [::kagtune::lookup $device tt 27 ID_W -l $l -vds [clamp $vds 0.05 1.6] \
+    global corner temp
+    return [expr {$w * [::kagtune::lookup $device $corner $temp ID_W -l $l -vds [clamp $vds 0.05 1.6] \
         -vsb [clamp $vsb 0 0.6] -vgs $vgs]}]
 }
 
@@ -234,18 +265,29 @@ proc ota_point {vgs_tail input_level} {
     return [dict create vgs $vgs source $source gm $gm gmb $gmb big_gm $big_gm tail $tail]
 }
 
-set points {}
-for {set index 0} {$index < $vc_points} {incr index} {
-    set vc [expr {$vc_lo + ($vc_hi - $vc_lo) * $index / ($vc_points - 1)}]
-    lassign [reference_current $vc] reference vsg_pv
-    set vgs_tail [vgs_for $nfet [size $eota_sizes MNB L] [size $eota_sizes MNB W] $reference 0.7 0]
-    set ota [ota_point $vgs_tail $xr]
-    set tail [dict get $ota tail]
-    set big_gm [dict get $ota big_gm]
-    set r [expr {1.0 / ($rconv * $big_gm * 4 * $big_gm)}]
-    set idd [expr {$i_string + $i_divider + 2 * $reference + 5 * 2 * $tail + $tail}]
-    lappend points [dict create vc $vc reference $reference tail $tail ota $ota r $r idd $idd]
+# R and supply current along VC at the operating point set by model_setup
+proc model_curve {controls} {
+    global eota_sizes nfet xr rconv i_string i_divider
+    set curve {}
+    foreach vc $controls {
+        lassign [reference_current $vc] reference vsg_pv
+        set vgs_tail [vgs_for $nfet [size $eota_sizes MNB L] [size $eota_sizes MNB W] $reference 0.7 0]
+        set ota [ota_point $vgs_tail $xr]
+        set tail [dict get $ota tail]
+        set big_gm [dict get $ota big_gm]
+        set r [expr {1.0 / ($rconv * $big_gm * 4 * $big_gm)}]
+        set idd [expr {$i_string + $i_divider + 2 * $reference + 5 * 2 * $tail + $tail}]
+        lappend curve [dict create vc $vc reference $reference tail $tail ota $ota r $r idd $idd]
+    }
+    return $curve
 }
+
+set controls {}
+for {set index 0} {$index < $vc_points} {incr index} {
+    lappend controls [format %.3f [expr {$vc_lo + ($vc_hi - $vc_lo) * $index / ($vc_points - 1)}]]
+}
+model_setup tt 27 $vdd nom
+set points [model_curve $controls]
 set r_hi_predicted [dict get [lindex $points 0] r]
 set r_lo_predicted [dict get [lindex $points end] r]
 
@@ -254,35 +296,85 @@ set r_lo_predicted [dict get [lindex $points end] r]
 # --------------------------------------------------------------
 
 # Device names follow the flat names of an .op on the cell: xdut.xo1.xm1.
-set handle [open [file join $out kag_eota.predicted.tsv] w]
-puts $handle "# written by sizing/kag_eota.tcl at tt, 27 C, $vdd V, VC = $vc_hi V"
-puts $handle "device\tquantity\tvalue"
-set top [lindex $points end]
-set tail [dict get $top tail]
-set reference [dict get $top reference]
-set ota [dict get $top ota]
-foreach copy {xo1 xo2 xo3 xo4 xo5} {
-    foreach device {xm1 xm2} {
-        puts $handle [format "xdut.%s.%s\tid\t%.4e" $copy $device $tail]
-        puts $handle [format "xdut.%s.%s\tgm\t%.4e" $copy $device [dict get $ota gm]]
-        puts $handle [format "xdut.%s.%s\tgmbs\t%.4e" $copy $device [dict get $ota gmb]]
+# The model's state is the point last set by model_setup.
+proc write_prediction {path label curve} {
+    global nfet eota_sizes i_divider i_string
+    set handle [open $path w]
+    puts $handle "# written by sizing/kag_eota.tcl at $label, VC = [dict get [lindex $curve end] vc] V"
+    puts $handle "device\tquantity\tvalue"
+    set top [lindex $curve end]
+    set tail [dict get $top tail]
+    set reference [dict get $top reference]
+    set ota [dict get $top ota]
+    foreach copy {xo1 xo2 xo3 xo4 xo5} {
+        foreach device {xm1 xm2} {
+            puts $handle [format "xdut.%s.%s\tid\t%.4e" $copy $device $tail]
+            puts $handle [format "xdut.%s.%s\tgm\t%.4e" $copy $device [dict get $ota gm]]
+            puts $handle [format "xdut.%s.%s\tgmbs\t%.4e" $copy $device [dict get $ota gmb]]
+        }
+        foreach device {xm9 xm10} {
+            puts $handle [format "xdut.%s.%s\tid\t%.4e" $copy $device $tail]
+        }
+        puts $handle [format "xdut.%s.xm11\tid\t%.4e" $copy [expr {2 * $tail}]]
     }
-    foreach device {xm9 xm10} {
-        puts $handle [format "xdut.%s.%s\tid\t%.4e" $copy $device $tail]
+    foreach device {xmv xmpv xmpo xmnb} {
+        puts $handle [format "xdut.%s\tid\t%.4e" $device $reference]
     }
-    puts $handle [format "xdut.%s.xm11\tid\t%.4e" $copy [expr {2 * $tail}]]
+    puts $handle [format "xdut.xmnb\tgm\t%.4e" [gm_for $nfet [size $eota_sizes MNB L] [size $eota_sizes MNB W] $reference 0.6 0]]
+    puts $handle [format "xdut.xmncb\tid\t%.4e" $tail]
+    puts $handle [format "xdut.xmrs\tid\t%.4e" $i_divider]
+    puts $handle [format "xdut.xmbs\tid\t%.4e" $i_string]
+    foreach point $curve {
+        puts $handle [format "R@VC=%.3f\tr\t%.1f" [dict get $point vc] [dict get $point r]]
+    }
+    close $handle
 }
-foreach device {xmv xmpv xmpo xmnb} {
-    puts $handle [format "xdut.%s\tid\t%.4e" $device $reference]
+write_prediction [file join $out kag_eota.predicted.tsv] "tt, 27 C, $vdd V" $points
+
+# The two headroom crossings with nominal passives, which is what a .lib
+# corner section of the kit gives the prediction check.
+set crossing_predictions {
+    {ss -40 1.52 nom}
+    {ff 125 1.52 nom}
 }
-puts $handle [format "xdut.xmnb\tgm\t%.4e" [gm_for $nfet [size $eota_sizes MNB L] [size $eota_sizes MNB W] $reference 0.6 0]]
-puts $handle [format "xdut.xmncb\tid\t%.4e" $tail]
-puts $handle [format "xdut.xmrs\tid\t%.4e" $i_divider]
-puts $handle [format "xdut.xmbs\tid\t%.4e" $i_string]
-foreach point $points {
-    puts $handle [format "R@VC=%.3f\tr\t%.1f" [dict get $point vc] [dict get $point r]]
+set crossing_curves {}
+foreach crossing $crossing_predictions {
+    lassign $crossing process temperature supply passives
+    model_setup $process $temperature $supply $passives
+    set curve [model_curve $controls]
+    write_prediction [file join $out kag_eota.predicted.[join $crossing _].tsv] \
+        "$process, $temperature C, $supply V, $passives passives" $curve
+    lappend crossing_curves $crossing $curve
 }
-close $handle
+
+# --------------------------------------------------------------
+# Range margin and current over the 45 points
+# --------------------------------------------------------------
+
+# Passives follow the transistors as in the specification's corners. The
+# range is the tool's R alone in the arctan law; the angle of Z is left out.
+set pairing {tt nom ss high ff low sf high fs low}
+set omega [expr {2 * acos(-1) * 50e6}]
+set nominal_cap [dict get [passive_values nom 27] cap]
+set range_rows {}
+foreach process {tt ss ff sf fs} {
+    foreach temperature {-40 27 125} {
+        foreach supply {1.52 1.6 1.68} {
+            set passives [dict get $pairing $process]
+            model_setup $process $temperature $supply $passives
+            set ends [model_curve [list [lindex $controls 0] [lindex $controls end]]]
+            set cap [expr {1e-12 * [dict get $ohms cap] / $nominal_cap}]
+            set x_lo [expr {$omega * $cap * [dict get [lindex $ends end] r]}]
+            set x_hi [expr {$omega * $cap * [dict get [lindex $ends 0] r]}]
+            set range [expr {2 * (atan($x_hi) - atan($x_lo)) * 180 / acos(-1)}]
+            lappend range_rows [list $process $temperature $supply $passives \
+                [dict get [lindex $ends 0] r] [dict get [lindex $ends end] r] $range \
+                [dict get [lindex $ends end] idd]]
+        }
+    }
+}
+set worst_range [lindex [lsort -real -index 6 $range_rows] 0]
+set worst_current [lindex [lsort -real -decreasing -index 7 $range_rows] 0]
 
 # --------------------------------------------------------------
 # Margins at the crossings
@@ -391,8 +483,36 @@ foreach point $points {
         [expr {[dict get $ota gm] * 1e6}] [expr {[dict get $ota big_gm] * 1e6}] \
         [dict get $point r] [expr {[dict get $point idd] * 1e6}]]
 }
+puts $report "\n## 3. Range over the 45 points\n"
+puts $report "R at both window ends from the corner tables, with the passives paired to the transistors, and the phase range of the arctan law with the MIM's capacitance at that corner (1 pF nominal). The angle of Z is left out. The bar is 60 degrees.\n"
+puts $report "| process | temp (C) | VDD (V) | passives | R(VC_lo) (ohm) | R(VC_hi) (ohm) | range (deg) | margin (deg) | IDD at VC_hi (uA) |"
+puts $report "|---|---|---|---|---|---|---|---|---|"
+foreach row $range_rows {
+    lassign $row process temperature supply passives r_low_vc r_high_vc range idd
+    puts $report [format "| %s | %s | %s | %s | %.0f | %.0f | %.1f | %+.1f | %.0f |" $process $temperature \
+        $supply $passives $r_low_vc $r_high_vc $range [expr {$range - 60}] [expr {$idd * 1e6}]]
+}
+puts $report [format "\nThe least range is %.1f degrees at %s, %s C, %s V." [lindex $worst_range 6] \
+    [lindex $worst_range 0] [lindex $worst_range 1] [lindex $worst_range 2]]
+puts $report "\n## 4. Current\n"
+puts $report [format "The EOTA's predicted supply current at VC_hi is greatest at %s, %s C, %s V: %.0f uA. The kag_ddcc and kag_bias shares are not built; the plan's estimates (DDCC2 0.75 mA, DDCC1 0.4 mA) are used for the sum until they are." \
+    [lindex $worst_current 0] [lindex $worst_current 1] [lindex $worst_current 2] [expr {[lindex $worst_current 7] * 1e6}]]
+set budget_sum [expr {[lindex $worst_current 7] * 1e3 + 0.75 + 0.4}]
+puts $report [format "\n| block | current (mA) |\n|---|---|\n| kag_eota, predicted | %.3f |\n| kag_ddcc as DDCC2, estimate | 0.750 |\n| kag_ddcc as DDCC1, estimate | 0.400 |\n| kag_bias | not built |\n| sum | %.3f against 1.8 |" \
+    [expr {[lindex $worst_current 7] * 1e3}] $budget_sum]
+puts $report "\n## 5. Crossing predictions\n"
+puts $report "The tool's R along VC at the two headroom crossings, written to build/sizing/kag_eota.predicted.*.tsv for checks/predict_eota.sh.\n"
+puts $report "| VC (V) | [join [lmap {crossing curve} $crossing_curves {join $crossing {, }}] { | }] |"
+puts $report "|---|---|---|"
+for {set index 0} {$index < [llength $controls]} {incr index} {
+    set line "| [lindex $controls $index] |"
+    foreach {crossing curve} $crossing_curves {
+        append line [format " %.0f |" [dict get [lindex $curve $index] r]]
+    }
+    puts $report $line
+}
 if {[llength $margin_rows] > 0} {
-    puts $report "\n## 3. Headroom at the crossings\n"
+    puts $report "\n## 6. Headroom at the crossings\n"
     puts $report "The least VDS - VDSAT of each saturated device over VC_lo and VC_hi and X at X0 and X0 +- $swing V, from ngspice .op of the schematic netlist (switches are left out). The budget is 50 mV.\n"
     set header "| device |"
     set rule "|---|"
@@ -420,6 +540,7 @@ if {[llength $margin_rows] > 0} {
 close $report
 file copy -force [file join $out kag_eota.md] [file join $root doc sizing_kag_eota.md]
 
+puts [format "worst_range_deg = %.1f" [lindex $worst_range 6]]
 puts [format "r_lo_ohm = %.1f" $r_lo_predicted]
 puts [format "r_hi_ohm = %.1f" $r_hi_predicted]
 puts "report: [file join $out kag_eota.md]"
