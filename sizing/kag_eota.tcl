@@ -196,48 +196,51 @@ proc clamp {value low high} {
 }
 
 # VGS of a device carrying current (pfet in magnitudes)
-proc vgs_for {device l w current vds vsb} {
+# The tables are read at the device's finger width, W/nf.
+proc vgs_for {device l w nf current vds vsb} {
     global corner temp
-    return [::kagtune::lookup $device $corner $temp vgs -l $l -vds [clamp $vds 0.05 1.6] \
-        -vsb [clamp $vsb 0 0.6] -id_w [expr {$current / $w}]]
+    return [::kagtune::lookup $device $corner $temp vgs -l $l -w [expr {double($w) / $nf}] \
+        -vds [clamp $vds 0.05 1.6] -vsb [clamp $vsb 0 0.6] -id_w [expr {$current / $w}]]
 }
-proc gm_for {device l w current vds vsb} {
+proc gm_for {device l w nf current vds vsb} {
     global corner temp
-    set gmid [::kagtune::lookup $device $corner $temp gm_id -l $l -vds [clamp $vds 0.05 1.6] \
-        -vsb [clamp $vsb 0 0.6] -id_w [expr {$current / $w}]]
+    set gmid [::kagtune::lookup $device $corner $temp gm_id -l $l -w [expr {double($w) / $nf}] \
+        -vds [clamp $vds 0.05 1.6] -vsb [clamp $vsb 0 0.6] -id_w [expr {$current / $w}]]
     return [expr {$gmid * $current}]
 }
-proc id_at {device l w vgs vds vsb} {
+proc id_at {device l w nf vgs vds vsb} {
     global corner temp
-    return [expr {$w * [::kagtune::lookup $device $corner $temp ID_W -l $l -vds [clamp $vds 0.05 1.6] \
-        -vsb [clamp $vsb 0 0.6] -vgs $vgs]}]
+    return [expr {$w * [::kagtune::lookup $device $corner $temp ID_W -l $l -w [expr {double($w) / $nf}] \
+        -vds [clamp $vds 0.05 1.6] -vsb [clamp $vsb 0 0.6] -vgs $vgs]}]
+}
+proc geometry {sizes name} {
+    return [list [size $sizes $name L] [size $sizes $name W] [size $sizes $name nf]]
 }
 
 # Body transconductance from the VSB axis of the tables: the sources of the
 # degenerated pair move with the signal, so gmb adds to the degeneration.
-proc gmb_for {device l w vgs vds vsb} {
+proc gmb_for {device l w nf vgs vds vsb} {
     set step 0.05
     set low [clamp [expr {$vsb - $step}] 0 0.6]
     set high [clamp [expr {$vsb + $step}] 0 0.6]
-    set id_low [id_at $device $l $w $vgs $vds $low]
-    set id_high [id_at $device $l $w $vgs $vds $high]
+    set id_low [id_at $device $l $w $nf $vgs $vds $low]
+    set id_high [id_at $device $l $w $nf $vgs $vds $high]
     return [expr {($id_low - $id_high) / ($high - $low)}]
 }
 
 # reference current of the V-to-I: VC = VGS(MV) + I*RS, by bisection
 proc reference_current {vc} {
     global eota_sizes rs vdd nfet pfet
-    set w [size $eota_sizes MV W]
-    set l [size $eota_sizes MV L]
+    lassign [geometry $eota_sizes MV] l w nf
     set low 0.0
     set high [expr {$vc / $rs}]
     for {set step 0} {$step < 60} {incr step} {
         set current [expr {($low + $high) / 2}]
         set source [expr {$current * $rs}]
-        set vsg [vgs_for $pfet [size $eota_sizes MPV L] [size $eota_sizes MPV W] $current 0.6 0]
+        set vsg [vgs_for $pfet {*}[geometry $eota_sizes MPV] $current 0.6 0]
         set drain [expr {$vdd - $vsg}]
         set vgs [expr {$vc - $source}]
-        if {$vgs <= 0 || [id_at $nfet $l $w $vgs [expr {$drain - $source}] $source] < $current} {
+        if {$vgs <= 0 || [id_at $nfet $l $w $nf $vgs [expr {$drain - $source}] $source] < $current} {
             set high $current
         } else {
             set low $current
@@ -251,16 +254,15 @@ proc reference_current {vc} {
 # at that VDS rather than scaled by the width ratio
 proc ota_point {vgs_tail input_level} {
     global ota_sizes rd nfet
-    set w [size $ota_sizes M1 W]
-    set l [size $ota_sizes M1 L]
+    lassign [geometry $ota_sizes M1] l w nf
     set source 0.4
     for {set step 0} {$step < 30} {incr step} {
-        set tail [id_at $nfet [size $ota_sizes M9 L] [size $ota_sizes M9 W] $vgs_tail $source 0]
-        set vgs [vgs_for $nfet $l $w $tail 0.3 $source]
+        set tail [id_at $nfet {*}[geometry $ota_sizes M9] $vgs_tail $source 0]
+        set vgs [vgs_for $nfet $l $w $nf $tail 0.3 $source]
         set source [expr {0.5 * $source + 0.5 * ($input_level - $vgs)}]
     }
-    set gm [gm_for $nfet $l $w $tail 0.3 $source]
-    set gmb [gmb_for $nfet $l $w $vgs 0.3 $source]
+    set gm [gm_for $nfet $l $w $nf $tail 0.3 $source]
+    set gmb [gmb_for $nfet $l $w $nf $vgs 0.3 $source]
     set big_gm [expr {$gm / (1 + ($gm + $gmb) * $rd / 2.0)}]
     return [dict create vgs $vgs source $source gm $gm gmb $gmb big_gm $big_gm tail $tail]
 }
@@ -271,7 +273,7 @@ proc model_curve {controls} {
     set curve {}
     foreach vc $controls {
         lassign [reference_current $vc] reference vsg_pv
-        set vgs_tail [vgs_for $nfet [size $eota_sizes MNB L] [size $eota_sizes MNB W] $reference 0.7 0]
+        set vgs_tail [vgs_for $nfet {*}[geometry $eota_sizes MNB] $reference 0.7 0]
         set ota [ota_point $vgs_tail $xr]
         set tail [dict get $ota tail]
         set big_gm [dict get $ota big_gm]
@@ -320,7 +322,7 @@ proc write_prediction {path label curve} {
     foreach device {xmv xmpv xmpo xmnb} {
         puts $handle [format "xdut.%s\tid\t%.4e" $device $reference]
     }
-    puts $handle [format "xdut.xmnb\tgm\t%.4e" [gm_for $nfet [size $eota_sizes MNB L] [size $eota_sizes MNB W] $reference 0.6 0]]
+    puts $handle [format "xdut.xmnb\tgm\t%.4e" [gm_for $nfet {*}[geometry $eota_sizes MNB] $reference 0.6 0]]
     puts $handle [format "xdut.xmncb\tid\t%.4e" $tail]
     puts $handle [format "xdut.xmrs\tid\t%.4e" $i_divider]
     puts $handle [format "xdut.xmbs\tid\t%.4e" $i_string]
