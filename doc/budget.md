@@ -4,19 +4,19 @@
 
 CI must end within 60 minutes on a 2-core machine, fault runs included. The
 stage times below come from one run of `.ci/run` on a clean clone with an
-empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-22. Each
-stage prints its own elapsed time.
+empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-22 at
+commit aa9d4bb. Each stage prints its own elapsed time.
 
 | stage | content | time (s) |
 |---|---|---|
-| install | apt packages present, tool check, KLayout module check | 4 |
-| test-tool | tcltest of the tool, tt tables built from nothing (3 decks) | 88 |
-| test-checks | sizing rerun and schematic compare, margins at 4 crossings, prediction check, case runners, guard-ring unit tests | 79 |
-| check-ring | kag_ota and kag_eota layouts, ring check on the GDS | 23 |
-| signoff: drc, lvs, pex | both cells | 23 |
-| signoff: spec | eota_ac, eota_r (tt), eota_lin (tt and two extremes) on the extracted netlist | 108 |
-| signoff: faults | nfet table for a pfet, Rconv halved, guard ring deleted | 127 |
-| total | | 430 |
+| install | apt packages present, tool check, KLayout module check | 5 |
+| test-tool | tcltest of the tool, the device tables built from nothing at 5 corners and 3 temperatures | 174 |
+| test-checks | sizing rerun and schematic compare (45-point range table, margins at 4 crossings), prediction checks at tt and both crossings and on the extracted cell, case runners, guard-ring unit tests | 246 |
+| check-ring | kag_ota and kag_eota layouts, ring check on the GDS | 19 |
+| signoff: drc, lvs, pex, rebuilt | both cells, four rebuilt views | 19 |
+| signoff: spec | eota_ac, eota_r, eota_share, eota_lin at tt and two extremes, extracted | 77 |
+| signoff: faults | nfet table for a pfet, Rconv halved, guard ring deleted | 138 |
+| total | | 661 |
 
 ## 2. One run of each bench kind
 
@@ -48,11 +48,11 @@ kag_eota's simulation time for the same analysis.
 | step (stretch, 2 steps, 600 ns) | 45 | 45 | 2030 |
 | total | 255 + 45 | | 5730 |
 
-On two cores that is 48 minutes. With the 7 minutes measured above, CI
-stays about 5 minutes under the 60-minute limit, and only if the block rows
-and faults grow no further. The wake and step transients are the largest share,
-so their decks must run both VC points in one transient where they can, and
-the fault runs on the tile must simulate only the row they name.
+On two cores that is 48 minutes. With the 11 minutes measured above, CI
+would end one minute under the 60-minute limit, which leaves no margin for
+the block benches still to come. Before the tile lands, the wake and step
+decks must run both VC points in one transient, and the fault runs on the tile
+must simulate only the row they name.
 
 ## 4. Device tables
 
@@ -68,4 +68,9 @@ tool/bench/table_speed.tcl -j 2` on 2026-12-22.
 
 The table set runs 38 times faster in wall time than the per-point flow, and
 within 1.32 times of the library-load floor (3 × 6.1 core-s), under the 1.5
-target. Memory stays under 80 MB a worker.
+target. Memory stays under 80 MB a worker. Those figures were taken with
+the tt tables of the first issue, whose decks loaded the whole library.
+The tables now load only the FET files of a corner and carry a W axis: all
+45 tables build in 96.6 s of wall time on two cores, with 192 MB in the
+largest process (`doc/tables.md`); the per-point comparison was not run
+again on them.
