@@ -65,9 +65,11 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
    * - R8
      - current budget ignores temperature
      - medium
-     - current at ff, 125 °C, 1.68 V, VC_hi
-     - ``benches/crossings.sh``: kag_eota draws 642 µA at ff, −40 °C, 1.68 V,
-       VC_hi; the tool's budget is issue 3 (``project:current_budget``)
+     - current at ff, 125 °C, 1.68 V, VC_hi, and at ff, −40 °C
+     - ``sizing/kag_eota.tcl`` predicts kag_eota's current at VC_hi over the
+       45 points: 657 µA at ff, −40 °C, 1.68 V (642 µA simulated there); with
+       the plan's estimates for the two kag_ddcc the sum is 1.81 mA against
+       1.8 mA before kag_bias (``project:current_budget``)
    * - R9
      - wake budgeted at tt; the MIM floats in power-down
      - medium
@@ -91,8 +93,12 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
    * - R12
      - lookup between grid lengths is up to 25% off
      - high
-     - interpolation in 1/L, dense grid lengths
-     - issue 7; ``lookup-5.1`` is a listed miss
+     - interpolation in 1/L on grid lengths at most 1.4× apart up to 4 µm,
+       with the kit's model jumps held as grid points; a W axis on the kit's
+       W bins
+     - 136 mid-length cases against a direct ``.op`` (``lookup-7.*``): worst
+       ID error from 33.4% to 4.35%, gds from 39.0% to 8.33%, none past its
+       bar (``doc/tables.md``); ``lookup-5.1`` passes
    * - R13
      - an angle bar per VC point does not bound the deviation
      - medium
