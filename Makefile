@@ -11,6 +11,10 @@ all: tables sizing netlists layouts signoff
 tables:
 	tclsh tool/kagtune tables
 
+# plots of the tables for doc/tables.md, outside CI (needs ImageMagick)
+plots: tables
+	tclsh tool/bench/plot_tables.tcl
+
 # sizing: sizes into the schematics, prediction and margin report
 sizing: tables
 	mkdir -p build/sizing
@@ -78,4 +82,4 @@ test-checks: check-sizing layouts
 	sh checks/predict_extracted.sh
 	@if [ -d tests/guard_ring ]; then $(PYTHON_EXE) -m unittest discover -s tests/guard_ring -v; fi
 
-.PHONY: all tables sizing check-sizing netlists rebuilt-views layouts check-ring signoff test test-tool test-checks
+.PHONY: all tables plots sizing check-sizing netlists rebuilt-views layouts check-ring signoff test test-tool test-checks
