@@ -21,7 +21,8 @@ namespace eval ::kagtune {
 # 0.25 and 0.5 um by up to 9% in ID, pfet_01v8_lvt at 0.5 um by 2%,
 # nfet_03v3_nvt at 0.6 um by up to 40%, the most at ss and ff. The grid
 # holds each jump and a length just below it, and lookups never interpolate
-# across one. Width is the one read when a lookup names no W.
+# across one. Width is the one read when a lookup names no W. VDS reaches
+# 1.8 V so that the leakage point at 1.68 V lies inside the grid.
 proc ::kagtune::table_grid {device} {
     switch -- $device {
         nfet_01v8_lvt {
@@ -47,7 +48,7 @@ proc ::kagtune::table_grid {device} {
         l     $lengths \
         jumps $jumps \
         w     $widths \
-        vds   {0.05 0.1 0.2 0.3 0.45 0.6 0.9 1.2 1.6} \
+        vds   {0.05 0.1 0.2 0.3 0.45 0.6 0.9 1.2 1.6 1.8} \
         vsb   {0 0.2 0.4 0.6} \
         vgs   {0 1.8 0.025} \
         width 5]

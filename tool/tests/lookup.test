@@ -208,10 +208,12 @@ test lookup-2.3.3 {a corner not in the set is refused} -body {
     set message
 } -result {corner tf is not known (known: tt, ss, ff, sf, fs)}
 
-test lookup-2.4 {VDS just past both edges} -body {
-    list [refusal nfet_01v8_lvt ID_W -l 0.5 -vds 0.0499 -vsb 0 -vgs 0.9] \
-        [refusal nfet_01v8_lvt ID_W -l 0.5 -vds 1.6001 -vsb 0 -vgs 0.9]
-} -result {{nfet_01v8_lvt: vds 0.0499 V is outside the table grid 0.05..1.6 V} {nfet_01v8_lvt: vds 1.6001 V is outside the table grid 0.05..1.6 V}}
+test lookup-2.4 {VDS at both edges kept, just past both refused} -body {
+    list [string is double [ask nfet_01v8_lvt ID_W -l 0.5 -vds 0.05 -vsb 0 -vgs 0.9]] \
+        [string is double [ask nfet_01v8_lvt ID_W -l 0.5 -vds 1.8 -vsb 0 -vgs 0.9]] \
+        [refusal nfet_01v8_lvt ID_W -l 0.5 -vds 0.0499 -vsb 0 -vgs 0.9] \
+        [refusal nfet_01v8_lvt ID_W -l 0.5 -vds 1.8001 -vsb 0 -vgs 0.9]
+} -result {1 1 {nfet_01v8_lvt: vds 0.0499 V is outside the table grid 0.05..1.8 V} {nfet_01v8_lvt: vds 1.8001 V is outside the table grid 0.05..1.8 V}}
 
 test lookup-2.5 {VSB just past both edges} -body {
     list [refusal pfet_01v8_lvt ID_W -l 0.5 -vds 0.6 -vsb -0.001 -vgs 0.9] \
@@ -312,9 +314,9 @@ test lookup-4.1 {lookup command prints the value} -body {
 } -result 1
 
 test lookup-4.2 {lookup command fails off the grid} -body {
-    list [catch {exec [info nameofexecutable] $kagtune lookup nfet_01v8_lvt ID_W --l 0.5 --vds 1.7 \
+    list [catch {exec [info nameofexecutable] $kagtune lookup nfet_01v8_lvt ID_W --l 0.5 --vds 1.801 \
         --vsb 0 --vgs 0.9 --dir $tables 2>@1} output] [lindex [split $output \n] 0]
-} -result {1 {kagtune: nfet_01v8_lvt: vds 1.7 V is outside the table grid 0.05..1.6 V}}
+} -result {1 {kagtune: nfet_01v8_lvt: vds 1.801 V is outside the table grid 0.05..1.8 V}}
 
 test lookup-4.3 {lookup command sizes} -body {
     exec [info nameofexecutable] $kagtune lookup nfet_01v8_lvt size --gm 1e-4 --gmid 12 --l 0.5 \

@@ -104,7 +104,7 @@ test predict-2.4 {an unknown device} -body {
 
 test predict-2.5 {VDS just past the grid} -body {
     refusal past_vds.tsv
-} -match glob -result {*/past_vds.tsv:4: xo1.xm1: pfet_01v8_lvt: vds 1.601 V is outside the table grid 0.05..1.6 V}
+} -match glob -result {*/past_vds.tsv:4: xo1.xm1: pfet_01v8_lvt: vds 1.801 V is outside the table grid 0.05..1.8 V}
 
 test predict-2.6 {L just past the grid} -body {
     refusal past_l.tsv

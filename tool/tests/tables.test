@@ -162,6 +162,21 @@ test tables-3.1 {a stale and a truncated table are built again} -body {
         [lindex [lines_of $pfet] end]
 } -result [list 1 1 ok "# rows $tiny_rows"]
 
+test tables-3.1.1 {a changed grid rebuilds every table of the old grid} -body {
+    set regrid [file join $scratch regrid]
+    file delete -force $regrid
+    file copy $tiny $regrid
+    set arguments $tiny_arguments
+    lset arguments [expr {[lsearch -exact $arguments --vds] + 1}] 0.1,0.9,1.8
+    lset arguments [expr {[lsearch -exact $arguments --out] + 1}] $regrid
+    set report [::kagtune::cmd_tables $arguments]
+    set path [::kagtune::table_path $regrid nfet_01v8_lvt tt 27]
+    list [regexp {rebuild \S+nfet_01v8_lvt_tt_27.tsv: table \S+ has another vds grid} $report] \
+        [regexp {rebuild \S+pfet_01v8_lvt_tt_27.tsv: table \S+ has another vds grid} $report] \
+        [llength [lsearch -all [split $report \n] "built *"]] \
+        [expr {"# grid vds 0.1 0.9 1.8" in [lines_of $path]}] [lindex [lines_of $path] end]
+} -result [list 1 1 2 1 "# rows [expr {$tiny_rows * 3 / 2}]"]
+
 test tables-3.2 {the command line reports a failed deck} -body {
     set status [catch {exec [info nameofexecutable] $kagtune tables --device nfet_01v8_lvt \
         --vgs "0 1.8 0" --out [file join $scratch never] 2>@1} output]
@@ -182,6 +197,14 @@ test tables-4.1 {neighbouring lengths at most 1.4x apart} -body {
         expr {$worst <= 1.4 + 1e-12}
     }
 } -result {1 1 1}
+
+test tables-4.1.1 {VDS reaches the leakage point, its top points at most 1.4x apart} -body {
+    lmap device $::kagtune::devices {
+        set vds [dict get [::kagtune::table_grid $device] vds]
+        list [lindex $vds end] [expr {[lindex $vds end] >= 1.68}] \
+            [expr {[lindex $vds end] / [lindex $vds end-1] <= 1.4 && [lindex $vds end-1] / [lindex $vds end-2] <= 1.4}]
+    }
+} -result {{1.8 1 1} {1.8 1 1} {1.8 1 1}}
 
 test tables-4.2 {both lvt grids reach 4 um, the native stays inside its bins} -body {
     set nfet [dict get [::kagtune::table_grid nfet_01v8_lvt] l]
