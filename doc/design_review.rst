@@ -80,7 +80,9 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
      - medium
      - a series nfet_01v8_lvt switch in every branch
      - every branch of kag_ota and kag_eota is cut by an nfet_01v8_lvt switch
-       driven from PD; ``kagtune:spec:ipd`` waits for the tile
+       driven from PD; the sizing's leakage table at ff, 125 °C, 1.68 V gives
+       1.12 µA for kag_eota from the tables and 1.28 µA simulated;
+       ``kagtune:spec:ipd`` waits for the tile
    * - R11
      - the EOTA is not resistive at 50 MHz
      - high

@@ -200,18 +200,18 @@ proc clamp {value low high} {
 proc vgs_for {device l w nf current vds vsb} {
     global corner temp
     return [::kagtune::lookup $device $corner $temp vgs -l $l -w [expr {double($w) / $nf}] \
-        -vds [clamp $vds 0.05 1.6] -vsb [clamp $vsb 0 0.6] -id_w [expr {$current / $w}]]
+        -vds [clamp $vds 0.05 1.8] -vsb [clamp $vsb 0 0.6] -id_w [expr {$current / $w}]]
 }
 proc gm_for {device l w nf current vds vsb} {
     global corner temp
     set gmid [::kagtune::lookup $device $corner $temp gm_id -l $l -w [expr {double($w) / $nf}] \
-        -vds [clamp $vds 0.05 1.6] -vsb [clamp $vsb 0 0.6] -id_w [expr {$current / $w}]]
+        -vds [clamp $vds 0.05 1.8] -vsb [clamp $vsb 0 0.6] -id_w [expr {$current / $w}]]
     return [expr {$gmid * $current}]
 }
 proc id_at {device l w nf vgs vds vsb} {
     global corner temp
     return [expr {$w * [::kagtune::lookup $device $corner $temp ID_W -l $l -w [expr {double($w) / $nf}] \
-        -vds [clamp $vds 0.05 1.6] -vsb [clamp $vsb 0 0.6] -vgs $vgs]}]
+        -vds [clamp $vds 0.05 1.8] -vsb [clamp $vsb 0 0.6] -vgs $vgs]}]
 }
 proc geometry {sizes name} {
     return [list [size $sizes $name L] [size $sizes $name W] [size $sizes $name nf]]
@@ -379,6 +379,48 @@ set worst_range [lindex [lsort -real -index 6 $range_rows] 0]
 set worst_current [lindex [lsort -real -decreasing -index 7 $range_rows] 0]
 
 # --------------------------------------------------------------
+# Leakage in power-down
+# --------------------------------------------------------------
+
+# Every branch is cut by an off nfet switch, and the inverter's pfet is off
+# too. Each is taken at the full supply across it, which bounds the node
+# levels that power-down leaves.
+set leak_corner ff
+set leak_temp   125
+set leak_vdd    1.68
+set switches [list \
+    {*}[lmap copy {XO1 XO2 XO3 XO4 XO5} {list $copy.M11 $nfet [geometry $ota_sizes M11]}] \
+    [list MRS  $nfet [geometry $eota_sizes MRS]] \
+    [list MBS  $nfet [geometry $eota_sizes MBS]] \
+    [list MVS  $nfet [geometry $eota_sizes MVS]] \
+    [list MNBS $nfet [geometry $eota_sizes MNBS]] \
+    [list MNCS $nfet [geometry $eota_sizes MNCS]] \
+    [list MIP  $pfet [geometry $eota_sizes MIP]]]
+set leak_rows {}
+set leak_total 0.0
+foreach switch $switches {
+    lassign $switch name device shape
+    lassign $shape l w nf
+    set off [::kagtune::off_current $device $leak_corner $leak_temp -l $l -w $w -nf $nf -vds $leak_vdd]
+    lappend leak_rows [list $name $device $w $l $off]
+    set leak_total [expr {$leak_total + $off}]
+}
+
+# the same cell simulated in power-down
+set deck "* kag_eota in power-down\n.lib $lib $leak_corner\n"
+set cell [exec grep -v {^\.include} [file join $root netlist kag_eota.spice]]
+append deck $cell \n
+if {![regexp -line {^\.subckt kag_ota } $cell]} {
+    append deck [::kagtune::read_text [file join $root netlist kag_ota.spice]] \n
+}
+append deck "XDUT VDD 0 X XR VC PD kag_eota\nVdd VDD 0 $leak_vdd\nVpd PD 0 $leak_vdd\nVc VC 0 $vc_hi\n"
+append deck ".control\nset num_threads=1\nset temp=$leak_temp\nop\nlet ipd = -i(vdd) - i(vpd) - i(vc)\necho \"ipd \$&ipd\"\n.endc\n.end\n"
+set text [run_ngspice [file join $out leakage] $deck]
+if {![regexp -line {^ipd (\S+)$} $text -> leak_simulated] || ![string is double -strict $leak_simulated]} {
+    error "leakage: no current in [file join $out leakage deck.sp]"
+}
+
+# --------------------------------------------------------------
 # Margins at the crossings
 # --------------------------------------------------------------
 
@@ -502,7 +544,17 @@ puts $report [format "The EOTA's predicted supply current at VC_hi is greatest a
 set budget_sum [expr {[lindex $worst_current 7] * 1e3 + 0.75 + 0.4}]
 puts $report [format "\n| block | current (mA) |\n|---|---|\n| kag_eota, predicted | %.3f |\n| kag_ddcc as DDCC2, estimate | 0.750 |\n| kag_ddcc as DDCC1, estimate | 0.400 |\n| kag_bias | not built |\n| sum | %.3f against 1.8 |" \
     [expr {[lindex $worst_current 7] * 1e3}] $budget_sum]
-puts $report "\n## 5. Crossing predictions\n"
+puts $report "\n## 5. Leakage in power-down\n"
+puts $report "Off current of every switch at ff, 125 C, with the full 1.68 V across it, from the tables at VGS = 0. The cell's whole power-down current from ngspice is given below it; the budget for the tile is 20 uA.\n"
+puts $report "| switch | device | W (um) | L (um) | off current (nA) |"
+puts $report "|---|---|---|---|---|"
+foreach row $leak_rows {
+    lassign $row name device w l off
+    puts $report [format "| %s | %s | %s | %s | %.3f |" $name $device $w $l [expr {$off * 1e9}]]
+}
+puts $report [format "| sum | | | | %.3f |" [expr {$leak_total * 1e9}]]
+puts $report [format "\nThe simulated power-down current of the cell, supply, PD and VC together, is %.3f nA." [expr {$leak_simulated * 1e9}]]
+puts $report "\n## 6. Crossing predictions\n"
 puts $report "The tool's R along VC at the two headroom crossings, written to build/sizing/kag_eota.predicted.*.tsv for checks/predict_eota.sh.\n"
 puts $report "| VC (V) | [join [lmap {crossing curve} $crossing_curves {join $crossing {, }}] { | }] |"
 puts $report "|---|---|---|"
@@ -514,7 +566,7 @@ for {set index 0} {$index < [llength $controls]} {incr index} {
     puts $report $line
 }
 if {[llength $margin_rows] > 0} {
-    puts $report "\n## 6. Headroom at the crossings\n"
+    puts $report "\n## 7. Headroom at the crossings\n"
     puts $report "The least VDS - VDSAT of each saturated device over VC_lo and VC_hi and X at X0 and X0 +- $swing V, from ngspice .op of the schematic netlist (switches are left out). The budget is 50 mV.\n"
     set header "| device |"
     set rule "|---|"
@@ -543,6 +595,7 @@ close $report
 file copy -force [file join $out kag_eota.md] [file join $root doc sizing_kag_eota.md]
 
 puts [format "worst_range_deg = %.1f" [lindex $worst_range 6]]
+puts [format "leakage_na = %.2f" [expr {$leak_total * 1e9}]]
 puts [format "r_lo_ohm = %.1f" $r_lo_predicted]
 puts [format "r_hi_ohm = %.1f" $r_hi_predicted]
 puts "report: [file join $out kag_eota.md]"

@@ -98,7 +98,28 @@ The EOTA's predicted supply current at VC_hi is greatest at ff, -40 C, 1.68 V: 6
 | kag_bias | not built |
 | sum | 1.807 against 1.8 |
 
-## 5. Crossing predictions
+## 5. Leakage in power-down
+
+Off current of every switch at ff, 125 C, with the full 1.68 V across it, from the tables at VGS = 0. The cell's whole power-down current from ngspice is given below it; the budget for the tile is 20 uA.
+
+| switch | device | W (um) | L (um) | off current (nA) |
+|---|---|---|---|---|
+| XO1.M11 | nfet_01v8_lvt | 16 | 0.15 | 38.464 |
+| XO2.M11 | nfet_01v8_lvt | 16 | 0.15 | 38.464 |
+| XO3.M11 | nfet_01v8_lvt | 16 | 0.15 | 38.464 |
+| XO4.M11 | nfet_01v8_lvt | 16 | 0.15 | 38.464 |
+| XO5.M11 | nfet_01v8_lvt | 16 | 0.15 | 38.464 |
+| MRS | nfet_01v8_lvt | 20 | 0.15 | 24.319 |
+| MBS | nfet_01v8_lvt | 2 | 0.15 | 9.791 |
+| MVS | nfet_01v8_lvt | 4 | 0.15 | 9.616 |
+| MNBS | nfet_01v8_lvt | 4 | 0.15 | 9.616 |
+| MNCS | nfet_01v8_lvt | 2 | 0.15 | 9.791 |
+| MIP | pfet_01v8_lvt | 1 | 0.35 | 865.457 |
+| sum | | | | 1120.909 |
+
+The simulated power-down current of the cell, supply, PD and VC together, is 1283.080 nA.
+
+## 6. Crossing predictions
 
 The tool's R along VC at the two headroom crossings, written to build/sizing/kag_eota.predicted.*.tsv for checks/predict_eota.sh.
 
@@ -116,7 +137,7 @@ The tool's R along VC at the two headroom crossings, written to build/sizing/kag
 | 0.870 | 837 | 960 |
 | 0.900 | 755 | 897 |
 
-## 6. Headroom at the crossings
+## 7. Headroom at the crossings
 
 The least VDS - VDSAT of each saturated device over VC_lo and VC_hi and X at X0 and X0 +- 0.216 V, from ngspice .op of the schematic netlist (switches are left out). The budget is 50 mV.
 
