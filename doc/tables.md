@@ -41,7 +41,7 @@ model bins (0.5 µm ≤ L < 0.908 µm).
 | jumps in L (µm) | 0.18 0.25 0.5 | 0.5 | 0.6 |
 | W (µm) | 1 3 5 7 | 1 3 5 7 | 1 4 10 |
 | reference W (µm) | 5 | 5 | 5 |
-| VDS (V) | 0.05 0.1 0.2 0.3 0.45 0.6 0.9 1.2 1.6 | same | same |
+| VDS (V) | 0.05 0.1 0.2 0.3 0.45 0.6 0.9 1.2 1.6 1.8 | same | same |
 | VSB (V) | 0 0.2 0.4 0.6 | same | same |
 | VGS (V) | 0 to 1.8 in 25 mV steps | same | same |
 
@@ -166,7 +166,8 @@ The full set was built from nothing on 2026-12-22 on two cores.
 
 | command | wall | CPU | tables | size |
 |---|---|---|---|---|
-| `taskset -c 0,1 tclsh tool/kagtune tables --out /tmp/fullbuild` | 96.6 s | 191.7 s | 45 | 596 MB |
+| `taskset -c 0,1 tclsh tool/kagtune tables --out /tmp/fullbuild`, VDS to 1.6 V | 96.6 s | 191.7 s | 45 | 596 MB |
+| `taskset -c 0,1 tclsh tool/kagtune tables`, rebuild after the VDS grid grew to 1.8 V | 114.0 s | 217 s | 45 | |
 
 The largest single process reached 192 MB (GNU time). `tclsh tool/tests/all.tcl` took 69.8 s
 on two cores with the tables present and 143.7 s from a clean tree, where
