@@ -81,6 +81,17 @@ The schematic figures below were taken with `tclsh sizing/kag_ddcc.tcl` on
 | current DDCC2 (mA) | ≤ 0.75 | 0.621 met | 0.580 met | 0.617 met | 0.633 met |
 | current DDCC1 (mA) | ≤ 0.40 | 0.384 met | 0.379 met | 0.388 met | 0.390 met |
 
+The same deck run by `signoff sim` on the schematic netlist at tt (a scratch
+configuration with the project's limits, 2026-12-22) reads the kit's
+continuous models and differs slightly. Its figures are given below.
+
+| figure | tt 27 °C 1.60 V, signoff sim |
+|---|---|
+| θ DDCC2 (°) | 3.29 missed |
+| gain error DDCC2, V1, V2, V3 paths (%) | +0.35 met, −0.60 missed, +1.68 missed, +2.20 missed |
+| phase margin DDCC2, DDCC1 (°) | 44.7 missed, 17.7 missed |
+| current DDCC2, DDCC1 (mA) | 0.617 met, 0.383 met |
+
 ## 4. Open points
 
 The V2 and V3 paths of DDCC1 run 1.2 to 6.8% above the V1 path. At tt the
