@@ -4,6 +4,7 @@
 PYTHON_EXE ?= python3
 MAGIC      = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS      = kag_ota kag_eota
+SCHEMATICS = kag_ota kag_eota kag_ddcc
 
 all: tables sizing netlists layouts signoff
 
@@ -30,15 +31,15 @@ check-sizing: sizing
 	    { echo "signoff/eota.toml: R bands do not name the prediction r_lo_ohm = $$lo, r_hi_ohm = $$hi"; exit 1; }
 
 # netlists from schematics
-BENCHES = eota_ac eota_lin
+BENCHES = eota_ac eota_lin ddcc_ac
 
 netlists:
-	sh xschem/netlist.sh $(CELLS)
+	sh xschem/netlist.sh $(SCHEMATICS)
 	sh benches/netlist.sh $(BENCHES)
 
 # fresh copies for the rebuilt check of signoff
 rebuilt-views:
-	sh xschem/netlist.sh -o build/netlist $(CELLS)
+	sh xschem/netlist.sh -o build/netlist $(SCHEMATICS)
 	sh benches/netlist.sh -o build/benches $(BENCHES)
 
 # layouts
