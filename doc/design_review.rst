@@ -135,6 +135,21 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
        back to review
      - ``eota_lin`` rows (``kagtune:spec:thd_*``); cause and five attempts in
        ``doc/eota_linearity.md``
+   * - R18
+     - kag_ddcc brings out its inverting input as FB so that its bench can
+       open the loop at AC; a tile that leaves FB unconnected has no feedback
+     - medium
+     - kag_shifter ties FB to OUT in its schematic, and LVS of the tile holds
+       it there
+     - tile step; not built (``project:ddcc_fb_port``)
+   * - R19
+     - kag_ddcc's input pairs carry their bodies on their common sources, so
+       the 0.2 V level difference of DDCC1 does not move gm; on the shared
+       substrate that shorts the pairs' sources to VSS
+     - high
+     - an isolated p-well (deep n-well) for each pair in the layout
+     - kag_ddcc layout step; not built (``project:ddcc_pwell``)
+
 
 2. Cases of the second review
 =============================
