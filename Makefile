@@ -80,7 +80,7 @@ test-checks: check-sizing layouts
 	sh tests/listed_miss/run_tests.sh
 	sh checks/predict_eota.sh ff 125 1.52
 	sh checks/listed_miss.sh project:predict_crossing sh checks/predict_eota.sh ss -40 1.52
-	sh checks/predict_extracted.sh
+	sh checks/listed_miss.sh project:predict_extracted sh checks/predict_extracted.sh
 	@if [ -d tests/guard_ring ]; then $(PYTHON_EXE) -m unittest discover -s tests/guard_ring -v; fi
 
 .PHONY: all tables plots sizing check-sizing netlists rebuilt-views layouts check-ring signoff test test-tool test-checks
