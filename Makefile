@@ -78,6 +78,7 @@ test-checks: check-sizing layouts
 	sh checks/eota_share.test.sh
 	sh tests/predict_extracted/run_tests.sh
 	sh tests/listed_miss/run_tests.sh
+	sh tests/r_sweep/run_tests.sh
 	sh checks/predict_eota.sh ff 125 1.52
 	sh checks/listed_miss.sh project:predict_crossing sh checks/predict_eota.sh ss -40 1.52
 	sh checks/listed_miss.sh project:predict_extracted sh checks/predict_extracted.sh

@@ -48,31 +48,7 @@ mkdir -p "$run"
 tclsh "$root/tool/kagtune" opdump --deck "$run/op.spice" --out "$run/op.txt" --run "$run/opdump" --quantities id,gm,gmbs
 
 # R at each VC point, 1 MHz
-{
-    echo "* kag_eota R against VC"
-    echo ".lib $lib $process"
-    grep -v '^\.include' "$netlist"
-    echo "XDUT VDD 0 X XR VC PD kag_eota"
-    echo "VDD VDD 0 $vdd"
-    echo "VPD PD 0 0"
-    echo "VC VC 0 0.6"
-    echo "VX DRIVE 0 dc 0 ac 1"
-    echo "CX DRIVE X 1"
-    echo ".control"
-    echo "set num_threads=1"
-    echo "set temp=$temp"
-    echo "foreach vc $vc_points"
-    echo "  alter vc dc=\$vc"
-    echo "  ac lin 1 1meg 1meg"
-    echo "  let r = mag(-1/i(vx))"
-    echo "  echo \"r@vc=\$vc = \$&r\""
-    echo "  destroy all"
-    echo "end"
-    echo ".endc"
-    echo ".end"
-} > "$run/r.spice"
-ngspice -b "$run/r.spice" 2> "$run/r.log" > "$run/r.out" || { echo "predict_eota: ngspice failed, see $run/r.log"; exit 2; }
-grep '^r@vc=' "$run/r.out" >> "$run/op.txt"
-[ "$(grep -c '^r@vc=' "$run/r.out")" = 11 ] || { echo "predict_eota: R was not printed at 11 VC points"; exit 2; }
+sh "$root/checks/r_sweep.sh" "$netlist" $process $temp $vdd "$run/sweep" $vc_points >> "$run/op.txt" || \
+    fail "the R sweep failed"
 
 python3 "$root/checks/predict" "$predicted" "$run/op.txt"

@@ -65,31 +65,7 @@ tclsh "$root/tool/kagtune" opdump --deck "$run/op.spice" --out "$run/devices.txt
     --out "$run/op.txt" --map "$run/map.txt" || exit 2
 
 # R at each VC point, 1 MHz
-{
-    echo "* extracted kag_eota R against VC"
-    echo ".lib $lib tt"
-    grep -v '^\.include' "$extracted"
-    echo "XDUT VDD 0 X XR VC PD kag_eota"
-    echo "VDD VDD 0 1.6"
-    echo "VPD PD 0 0"
-    echo "VC VC 0 0.6"
-    echo "VX DRIVE 0 dc 0 ac 1"
-    echo "CX DRIVE X 1"
-    echo ".control"
-    echo "set num_threads=1"
-    echo "set temp=27"
-    echo "foreach vc $vc_points"
-    echo "  alter vc dc=\$vc"
-    echo "  ac lin 1 1meg 1meg"
-    echo "  let r = mag(-1/i(vx))"
-    echo "  echo \"r@vc=\$vc = \$&r\""
-    echo "  destroy all"
-    echo "end"
-    echo ".endc"
-    echo ".end"
-} > "$run/r.spice"
-(cd "$run" && ngspice -b r.spice 2> r.log > r.out) || fail "ngspice failed, see $run/r.log"
-[ "$(grep -c '^r@vc=' "$run/r.out")" = 11 ] || fail "R was not printed at 11 VC points, see $run/r.out"
-grep '^r@vc=' "$run/r.out" >> "$run/op.txt"
+sh "$root/checks/r_sweep.sh" "$extracted" tt 27 1.6 "$run/sweep" $vc_points >> "$run/op.txt" || \
+    fail "the R sweep failed"
 
 "$python" "$root/checks/predict" "$predicted" "$run/op.txt"

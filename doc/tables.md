@@ -166,7 +166,7 @@ The full set was built from nothing on 2026-12-22 on two cores.
 
 | command | wall | CPU | tables | size |
 |---|---|---|---|---|
-| `taskset -c 0,1 tclsh tool/kagtune tables --out /tmp/fullbuild`, VDS to 1.6 V | 96.6 s | 191.7 s | 45 | 596 MB |
+| `taskset -c 0,1 tclsh tool/kagtune tables --out DIR` into an empty folder, VDS to 1.6 V | 96.6 s | 191.7 s | 45 | 596 MB |
 | `taskset -c 0,1 tclsh tool/kagtune tables`, rebuild after the VDS grid grew to 1.8 V | 114.0 s | 217 s | 45 | |
 
 The largest single process reached 192 MB (GNU time). `tclsh tool/tests/all.tcl` took 69.8 s
