@@ -25,31 +25,36 @@ file mkdir $out
 # Both pairs have their bodies on their own sources, so the 0.2 V between
 # the pairs' levels in DDCC1 does not move their gm through the body
 # effect. In layout this needs each pair in its own isolated p-well.
-# The tails are self-cascoded stacks (top and bottom on one gate).
+# Tails and sink are cascodes. IB flows through RB, so the cascode
+# gate NC sits IB*RB above NB and holds the lower devices saturated.
+# CF feeds V3 into the mirror: the lead that offsets DDCC2's lag.
 set sizes {
-    M1   {W 20  L 0.5  nf 10}
-    M2   {W 20  L 0.5  nf 10}
-    M3   {W 20  L 0.5  nf 10}
-    M4   {W 20  L 0.5  nf 10}
-    MCA  {W 48  L 2    nf 12}
-    MTA  {W 48  L 2    nf 12}
-    MCB  {W 48  L 2    nf 12}
-    MTB  {W 48  L 2    nf 12}
-    MNC2 {W 8   L 2    nf 2}
-    MNB  {W 8   L 2    nf 2}
-    MP1  {W 24  L 1    nf 6}
-    MP2  {W 24  L 1    nf 6}
-    MP5  {W 80  L 0.35 nf 20}
-    MN7  {W 160 L 2    nf 40}
-    MN6  {W 160 L 2    nf 40}
+    M1   {W 40  L 0.5  nf 10}
+    M2   {W 40  L 0.5  nf 10}
+    M3   {W 40  L 0.5  nf 10}
+    M4   {W 40  L 0.5  nf 10}
+    MCA  {W 96  L 2    nf 24}
+    MTA  {W 96  L 2    nf 24}
+    MCB  {W 96  L 2    nf 24}
+    MTB  {W 96  L 2    nf 24}
+    MNC2 {W 16  L 2    nf 4}
+    MNB  {W 16  L 2    nf 4}
+    MP1  {W 8   L 0.35 nf 2}
+    MP2  {W 8   L 0.35 nf 2}
+    MP5  {W 26.4 L 0.35 nf 6}
+    MN7  {W 320 L 2    nf 80}
+    MN6  {W 320 L 2    nf 80}
     MS1  {W 20  L 0.35 nf 4}
     MS2  {W 60  L 0.35 nf 12}
-    MSB  {W 2   L 0.15 nf 1}
+    MSB  {W 10  L 0.15 nf 2}
     MNC  {W 1   L 0.5  nf 1}
+    MNC3 {W 1   L 0.5  nf 1}
     MI1  {W 1   L 0.35 nf 1}
     MI2  {W 1   L 0.15 nf 1}
-    CC   {W 8   L 8}
-    RC   {L 2}
+    CC   {W 13  L 13}
+    CF   {W 18  L 18}
+    RC   {L 6}
+    RB   {L 36}
 }
 
 if {[dict get $options --schematics]} {
