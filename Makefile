@@ -76,6 +76,7 @@ test-checks: check-sizing layouts
 	sh tests/eota/run_tests.sh
 	python3 -m unittest discover -s tests/crossings
 	sh checks/eota_share.test.sh
+	sh tests/ddcc_share/run_tests.sh
 	sh tests/predict_extracted/run_tests.sh
 	sh tests/listed_miss/run_tests.sh
 	sh tests/r_sweep/run_tests.sh

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ------------------------------------------------------------------------------
-* tb_ddcc_ac.sch - kag_ddcc lag, path gains and phase margin
+* tb_ddcc_ac.sch - kag_ddcc lag, path gains, loop gains, input capacitance
 * ------------------------------------------------------------------------------
 }
 G {}
@@ -23,7 +23,7 @@ C {kag_ddcc.sym} 700 -300 0 0 {name=XDDCC1}
 C {devices/lab_pin.sym} 700 -400 0 0 {name=p10 lab=VDD1}
 C {devices/lab_pin.sym} 700 -200 0 0 {name=p11 lab=VSS}
 C {devices/lab_pin.sym} 620 -360 0 0 {name=p12 lab=A1}
-C {devices/lab_pin.sym} 620 -340 0 0 {name=p13 lab=A2}
+C {devices/lab_pin.sym} 620 -340 0 0 {name=p13 lab=AX}
 C {devices/lab_pin.sym} 620 -320 0 0 {name=p14 lab=A3}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=p15 lab=OUT1}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=p16 lab=OUT1}
@@ -136,9 +136,13 @@ C {devices/lab_pin.sym} 940 850 0 0 {name=p92 lab=VR}
 C {devices/res.sym} 1060 820 0 0 {name=RL4 value=10k m=1}
 C {devices/lab_pin.sym} 1060 790 0 0 {name=p93 lab=OUT4}
 C {devices/lab_pin.sym} 1060 850 0 0 {name=p94 lab=VR}
+C {devices/vsource.sym} 1180 820 0 0 {name=VMX value=0}
+C {devices/lab_pin.sym} 1180 790 0 0 {name=p95 lab=A2}
+C {devices/lab_pin.sym} 1180 850 0 0 {name=p96 lab=AX}
 C {devices/code_shown.sym} 1400 -620 0 0 {name=CONTROL only_toplevel=false value="* Levels of the two uses. XDUT is the doubler (DDCC2) into the 1 pF MIM and
-* the EOTA's lowest R. XDDCC1 forms OUT from IN, X and XR into the next stage.
-* XLOOP2 and XLOOP1 repeat them with FB opened at AC for the phase margin.
+* the EOTA's lowest R. XDDCC1 forms OUT from IN, X and XR into the next stage,
+* with VMX in series with its X input. XLOOP2 and XLOOP1 repeat them with FB
+* opened at AC for the loop gains.
 .param vref = \{vdd / 2\} x0 = \{0.65 * vdd\}
 .param ib_ddcc2 = 20u ib_ddcc1 = 12u
 
@@ -149,45 +153,49 @@ set num_threads=1
 op
 let idd2 = 1000 * i(vmeter2)
 let idd1 = 1000 * i(vmeter1)
-let offset2 = abs(v(out2) - v(vr))
-let offset1 = abs(v(out1) - v(vr))
 set idd2 = $&idd2
 set idd1 = $&idd1
 set dead = 0
-if offset2 > 0.1
-  set dead = 1
-end
-if offset1 > 0.1
-  set dead = 1
+foreach node out1 out2 out3 out4
+  let offset = abs(v($node) - v(vr))
+  if offset > 0.1
+    set dead = 1
+  end
 end
 
-* DDCC2 gain and lag
-ac lin 1 1meg 1meg
-let gain2 = mag(v(out2))
-let error2 = 100 * (gain2 / 2 - 1)
-set error2 = $&error2
-if gain2 < 1.5
-  set dead = 1
-end
-ac lin 1 50meg 50meg
-let theta = -180 / pi * ph(v(out2))
-set theta = $&theta
-
-* DDCC1 path gains, one input at a time
+* DDCC2 and the IN path of DDCC1
 alter va1 acmag = 1
 ac lin 1 1meg 1meg
-let error_v1 = 100 * (mag(v(out1)) - 1)
-set error_v1 = $&error_v1
+let gain2 = mag(v(out2))
+let gain_v1 = mag(v(out1))
+set low_in = $curplot
+ac lin 1 50meg 50meg
+let gain2 = mag(v(out2))
+let gain_v1 = mag(v(out1))
+let theta = -180 / pi * ph(v(out2))
+let lag1 = -180 / pi * ph(v(out1))
+set high_in = $curplot
 alter va1 acmag = 0
+
+* X path of DDCC1, current into X
 alter va2 acmag = 1
 ac lin 1 1meg 1meg
-let error_v2 = 100 * (mag(v(out1)) - 1)
-set error_v2 = $&error_v2
+let gain_v2 = mag(v(out1))
+set low_x = $curplot
+ac lin 1 50meg 50meg
+let gain_v2 = mag(v(out1))
+let cx = 1e15 * imag(i(vmx)) / (2 * pi * 50e6)
+set high_x = $curplot
 alter va2 acmag = 0
+
+* XR path of DDCC1
 alter va3 acmag = 1
 ac lin 1 1meg 1meg
-let error_v3 = 100 * (mag(v(out1)) - 1)
-set error_v3 = $&error_v3
+let gain_v3 = mag(v(out1))
+set low_xr = $curplot
+ac lin 1 50meg 50meg
+let gain_v3 = mag(v(out1))
+set high_xr = $curplot
 alter va3 acmag = 0
 
 * loop gains
@@ -202,24 +210,64 @@ meas ac ugf2 when mag2 = 1 fall = 1
 meas ac pm2 find phase2 when mag2 = 1 fall = 1
 meas ac ugf1 when mag1 = 1 fall = 1
 meas ac pm1 find phase1 when mag1 = 1 fall = 1
+let ugf2_mhz = ugf2 / 1e6
+let ugf1_mhz = ugf1 / 1e6
+
+* Gains below half of the ideal at 1 MHz mark a dead or railed cell.
+let low2 = \{$low_in\}.gain2
+let low_v1 = \{$low_in\}.gain_v1
+let low_v2 = \{$low_x\}.gain_v2
+let low_v3 = \{$low_xr\}.gain_v3
+if low2 < 1
+  set dead = 1
+end
+if low_v1 < 0.5
+  set dead = 1
+end
+if low_v2 < 0.5
+  set dead = 1
+end
+if low_v3 < 0.5
+  set dead = 1
+end
+
+* path errors
+let error2 = 100 * (\{$high_in\}.gain2 / 2 - 1)
+let error_v2 = 100 * (\{$high_x\}.gain_v2 / \{$high_in\}.gain_v1 - 1)
+let error_v3 = 100 * (\{$high_xr\}.gain_v3 / \{$high_in\}.gain_v1 - 1)
+let error2_1mhz = 100 * (low2 / 2 - 1)
+let error_v1_1mhz = 100 * (low_v1 - 1)
+let error_v2_1mhz = 100 * (low_v2 / low_v1 - 1)
+let error_v3_1mhz = 100 * (low_v3 / low_v1 - 1)
+
+* DDCC1 lag against one dominant pole
+let theta = \{$high_in\}.theta
+let lag1 = \{$high_in\}.lag1
+let lag_hand = 180 / pi * atan(50e6 / ugf1)
+let lag_ratio = lag1 / lag_hand
+let cx = \{$high_x\}.cx
 
 * figures
 if $dead = 1
   echo ddcc_ac: output does not follow the inputs, no figures
 else
-  let ugf2_mhz = ugf2 / 1e6
-  let ugf1_mhz = ugf1 / 1e6
-  echo theta_deg = $theta
-  echo gain_err_ddcc2_pct = $error2
-  echo gain_err_v1_pct = $error_v1
-  echo gain_err_v2_pct = $error_v2
-  echo gain_err_v3_pct = $error_v3
+  echo theta_deg = $&theta
+  echo gain_err_ddcc2_pct = $&error2
+  echo gain_err_v2_pct = $&error_v2
+  echo gain_err_v3_pct = $&error_v3
+  echo gain_err_ddcc2_1mhz_pct = $&error2_1mhz
+  echo gain_err_v1_1mhz_pct = $&error_v1_1mhz
+  echo gain_err_v2_1mhz_pct = $&error_v2_1mhz
+  echo gain_err_v3_1mhz_pct = $&error_v3_1mhz
   echo pm_ddcc2_deg = $&pm2
   echo pm_ddcc1_deg = $&pm1
   echo ugf_ddcc2_mhz = $&ugf2_mhz
   echo ugf_ddcc1_mhz = $&ugf1_mhz
+  echo lag_ddcc1_deg = $&lag1
+  echo lag_hand_deg = $&lag_hand
+  echo lag_ratio = $&lag_ratio
+  echo cx_v2_ff = $&cx
   echo idd_ddcc2_ma = $idd2
   echo idd_ddcc1_ma = $idd1
 end
-.endc
-"}
+.endc"}

@@ -65,7 +65,61 @@ difference coming from the interpolation onto the grid. A maximum step of
 78 ps in place of 312.5 ps moved the figures by at most 0.06 dB, and 400 ns
 of settling in place of 200 ns by at most 0.03 dB.
 
-## 4. Run time
+## 4. Block bench of kag_ddcc
+
+ddcc_ac holds both uses of kag_ddcc in one deck. Each use is closed as in
+the tile and repeated with its loop opened at AC by a 1 GH inductor from OUT
+to FB, which keeps the DC loop closed, while FB is driven through a 1 F
+capacitor. IB of each instance is fed from VDD by an ideal current source,
+20 µA for DDCC2 and 12 µA for DDCC1, and PD is held low. VREF is VDD/2 and
+X0 is 0.65·VDD.
+
+The instances are listed below.
+
+| instance | use | V1 | V2 | V3 | FB | load on OUT |
+|---|---|---|---|---|---|---|
+| XDUT | DDCC2, closed | IN | VR | IN | OUT | 1 pF in series with 900 Ω to VR |
+| XDDCC1 | DDCC1, closed | IN at VREF | X at X0, through VMX | XR at X0 | OUT | 0.5 pF ∥ 10 kΩ to VR |
+| XLOOP2 | DDCC2, opened | VR | VR | VR | driven | as XDUT |
+| XLOOP1 | DDCC1, opened | VR | XR | XR | driven | as XDDCC1 |
+
+The inputs of XDDCC1 are excited one at a time by altering their AC
+magnitude. The figures printed are listed below.
+
+| figure | unit | meaning |
+|---|---|---|
+| `theta_deg` | deg | lag of OUT against IN of XDUT at 50 MHz |
+| `gain_err_ddcc2_pct` | % | 100·(\|H\|/2 − 1) of XDUT at 50 MHz |
+| `gain_err_v2_pct`, `gain_err_v3_pct` | % | 100·(\|H_V2\|/\|H_V1\| − 1) of XDDCC1 at 50 MHz, and the same for V3 |
+| `gain_err_ddcc2_1mhz_pct`, `gain_err_v2_1mhz_pct`, `gain_err_v3_1mhz_pct` | % | the three errors above at 1 MHz |
+| `gain_err_v1_1mhz_pct` | % | 100·(\|H_V1\| − 1) of XDDCC1 at 1 MHz |
+| `pm_ddcc2_deg`, `pm_ddcc1_deg` | deg | phase margin of XLOOP2 and XLOOP1 |
+| `ugf_ddcc2_mhz`, `ugf_ddcc1_mhz` | MHz | unity-gain frequency f_u of XLOOP2 and XLOOP1 |
+| `lag_ddcc1_deg` | deg | lag of OUT against V1 of XDDCC1 at 50 MHz |
+| `lag_hand_deg` | deg | atan(50 MHz / f_u) of XLOOP1, the lag of a loop with one dominant pole |
+| `lag_ratio` | | `lag_ddcc1_deg` / `lag_hand_deg` |
+| `cx_v2_ff` | fF | Im(I)/(2π · 50 MHz) of the current I into V2 through VMX, at 1 V |
+| `idd_ddcc2_ma`, `idd_ddcc1_ma` | mA | supply current of XDUT and XDDCC1 at the operating point, without the IB feed |
+| `ddcc_share_eps_pct` | % | the 50 MHz path error of greatest magnitude, from the post script |
+| `ddcc_share_db` | dB | the DDCC's share of the all-pass gain deviation, from the post script |
+
+The loop gain is read as v(OUT)/v(FB), the negative of the return ratio, so
+its phase starts near 180° and reads the phase margin directly at unity.
+
+The deck prints no figure when an output of the four instances sits more
+than 0.1 V from VREF at the operating point, or when a gain at 1 MHz is below
+half of its ideal value (1 for XDUT, 0.5 for each path of XDDCC1). It prints
+`ddcc_ac: output does not follow the inputs` in their place.
+
+The post script `checks/ddcc_share.py` reads `theta_deg`, the three 50 MHz
+path errors and `cx_v2_ff` from the run log. It takes the path error of
+greatest magnitude with its sign and runs `kagtune flatness` with θ, that
+error as a fraction, Cx and the window x = 0.2 to 5. The tool takes θ and
+the error with both signs and keeps the worst. A missing, repeated, garbled
+or non-finite figure exits with 2 and a refusal of the deck with 1, and
+either voids the run. The cases are run by `sh tests/ddcc_share/run_tests.sh`.
+
+## 5. Run time
 
 The wall time of one run of each deck is given below, for ngspice alone with
 one thread on the schematic.
@@ -74,6 +128,7 @@ one thread on the schematic.
 |---|---|---|---|
 | eota_ac | 3.2 s | 3.0 s | 3.6 s |
 | eota_lin | 7.3 s | 6.5 s | 7.8 s |
+| ddcc_ac | 1.2 s | 1.6 s | 0.8 s |
 
 These include the model load. Repeated runs on a shared machine differed by up
 to 1 s, and `signoff sim` adds about 1 s a run.
