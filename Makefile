@@ -3,7 +3,7 @@
 # ==============================================================
 PYTHON_EXE ?= python3
 MAGIC      = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS      = kag_ota kag_eota
+CELLS      = kag_ota kag_eota kag_ddcc
 SCHEMATICS = kag_ota kag_eota kag_ddcc
 
 all: tables sizing netlists layouts signoff
@@ -21,10 +21,12 @@ sizing: tables
 	mkdir -p build/sizing
 	tclsh sizing/kag_eota.tcl > build/sizing/kag_eota.out
 	cat build/sizing/kag_eota.out
+	tclsh sizing/kag_ddcc.tcl --report build/sizing/kag_ddcc.md > build/sizing/kag_ddcc.out
+	cat build/sizing/kag_ddcc.out
 
 # the R rows' bands must name the prediction of this sizing run
 check-sizing: sizing
-	git diff --exit-code -- xschem/kag_ota.sch xschem/kag_eota.sch
+	git diff --exit-code -- xschem/kag_ota.sch xschem/kag_eota.sch xschem/kag_ddcc.sch
 	@lo=$$(sed -n 's/^r_lo_ohm = //p' build/sizing/kag_eota.out); \
 	hi=$$(sed -n 's/^r_hi_ohm = //p' build/sizing/kag_eota.out); \
 	grep -qF "(r_lo_ohm = $$lo, r_hi_ohm = $$hi)" signoff/eota.toml || \
@@ -51,9 +53,10 @@ build/layout/%.mag: layout/%.tcl layout/lib.tcl netlist/%.spice
 
 build/layout/kag_eota.mag: build/layout/kag_ota.mag
 
-# guard ring of kag_eota, on the GDS written with its .mag
-check-ring: build/layout/kag_eota.mag
+# guard rings of kag_eota and kag_ddcc, on the GDS written with each .mag
+check-ring: build/layout/kag_eota.mag build/layout/kag_ddcc.mag
 	$(PYTHON_EXE) checks/guard_ring.py build/layout/kag_eota.gds kag_eota
+	$(PYTHON_EXE) checks/guard_ring.py build/layout/kag_ddcc.gds kag_ddcc
 
 # sign-off
 signoff: layouts rebuilt-views
@@ -77,6 +80,7 @@ test-checks: check-sizing layouts
 	python3 -m unittest discover -s tests/crossings
 	sh checks/eota_share.test.sh
 	sh tests/ddcc_share/run_tests.sh
+	sh tests/sizing_ddcc/run_tests.sh
 	sh tests/predict_extracted/run_tests.sh
 	sh tests/listed_miss/run_tests.sh
 	sh tests/r_sweep/run_tests.sh

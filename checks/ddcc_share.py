@@ -18,7 +18,11 @@ X_LO = 0.2
 X_HI = 5.0
 THETA = "theta_deg"
 CX = "cx_v2_ff"
-ERRORS = ("gain_err_ddcc2_pct", "gain_err_v2_pct", "gain_err_v3_pct")
+# The plan's path gain error (Architecture, section 2, Budgets, gain
+# flatness): DDCC1's X path against its IN path and DDCC2's gain against
+# 2. The V3 path carries XR, which holds no signal, so it has its own row
+# and stays out of the share.
+ERRORS = ("gain_err_ddcc2_pct", "gain_err_v2_pct")
 NAMES = (THETA, CX) + ERRORS
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 RESULT = re.compile(r"^gain_dev_db = (\S+)$")

@@ -30,7 +30,9 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
      - flatness budget in the tool
      - ``tclsh tool/kagtune flatness --theta 8.6 --cx 0 --x 0.2 5`` prints
        1.09 in ``flatness.test``, checked against an ngspice all-pass of
-       controlled sources; the ddcc_ac bench of θ waits for kag_ddcc
+       controlled sources; the ddcc_ac rows ``theta*`` and ``ddcc_share*``
+       (the share from the bench's own θ, X path error and Cx through
+       ``checks/ddcc_share.py``, 18 cases)
    * - R3
      - phase wraps at −180°, settling resolved once a period
      - high
@@ -82,6 +84,8 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
      - every branch of kag_ota and kag_eota is cut by an nfet_01v8_lvt switch
        driven from PD; the sizing's leakage table at ff, 125 °C, 1.68 V gives
        1.12 µA for kag_eota from the tables and 1.28 µA simulated;
+       kag_ddcc is cut by MS1, MS2 and MSB with its bias gates pulled to
+       VSS, 0.86 µA simulated at that point (``doc/sizing_kag_ddcc.md``);
        ``kagtune:spec:ipd`` waits for the tile
    * - R11
      - the EOTA is not resistive at 50 MHz
@@ -124,7 +128,8 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
      - medium
      - \|ε\| ≤ 0.5% per path
      - ``flatness.test`` takes ε (the review's 0.79, 1.13 and 1.56 dB); the
-       ddcc_ac rows wait for kag_ddcc (``project:kag_ddcc``)
+       ddcc_ac rows ``gain_err_*`` at tt and the two headroom crossings,
+       missed (``kagtune:spec:gain_err_*``, finding R20)
    * - R17
      - the EOTA's linear range falls with its tail current: at VC_lo each tail
        device carries 6 µA and OTA1's degenerated pair takes ±216 mV at X, so
@@ -149,6 +154,29 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
      - high
      - an isolated p-well (deep n-well) for each pair in the layout
      - kag_ddcc layout step; not built (``project:ddcc_pwell``)
+   * - R20
+     - DDCC1's pair A sits at VDD/2 − 125 mV and pair B at X0 + 235 mV; an
+       nfet_01v8_lvt pair needs about 0.63 V of VGS at ss, −40 °C, so pair
+       A's tail has no headroom, and a native nfet_03v3_nvt pair (VGS
+       −0.30 V at ff, 125 °C) would put pair B's source above VDD there;
+       two device types would not hold the pairs' gm ratio to 0.5%
+     - high
+     - not fixed in this step; X0 at VDD/2 would let one native pair type
+       serve both pairs, at the cost of the EOTA's headroom; goes back to
+       review
+     - headroom budget and simulated margins of ``sizing/kag_ddcc.tcl``
+       (``doc/sizing_kag_ddcc.md``, ``project:ddcc_headroom``); the X path
+       rows ``gain_err_v2*``
+   * - R21
+     - the lead CF (V3 into the mirror's diode node) that holds DDCC2's lag
+       also loads DDCC1's mirror, whose pole the X path passes and the IN
+       path does not, and puts a zero in DDCC1's V3 path
+     - medium
+     - kept: V3 carries XR in DDCC1, which holds no signal, so the V3 path
+       has its own row and stays out of the flatness share; the X path
+       error at 50 MHz is measured and listed
+     - ddcc_ac rows ``theta*``, ``gain_err_v2*``, ``gain_err_v3*``;
+       ``tests/cases/ddcc_share/v3_left_out``
 
 
 2. Cases of the second review

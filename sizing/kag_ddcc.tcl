@@ -1,13 +1,14 @@
 #!/usr/bin/env tclsh
 # ==============================================================
-# kag_ddcc.tcl -- sizes and bench figures of kag_ddcc
+# kag_ddcc.tcl -- sizes, headroom budget and bench figures of kag_ddcc
 # ==============================================================
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tool lib]
 package require kagtune
 
-set options [dict create --out [file join $root build sizing ddcc] --schematics 1 --points all]
+set options [dict create --out [file join $root build sizing ddcc] --schematics 1 --points all \
+    --margins 1 --swing-in 0.125 --swing-x 0.235 --report "" --tables "" --override ""]
 foreach {flag value} $argv {
     if {![dict exists $options $flag]} {
         puts stderr "kag_ddcc.tcl: unknown option $flag (known: [dict keys $options])"
@@ -57,6 +58,24 @@ set sizes {
     RB   {L 36}
 }
 
+# --override "NAME {W w L l nf n} ..." asks the budget of other sizes;
+# the schematic is then left alone.
+set override [dict get $options --override]
+if {$override ne ""} {
+    if {[catch {dict size $override}] || [llength $override] % 2} {
+        puts stderr "kag_ddcc.tcl: --override wants NAME {KEY VALUE ...} pairs"
+        exit 2
+    }
+    dict for {name values} $override {
+        if {![dict exists $sizes $name]} {
+            puts stderr "kag_ddcc.tcl: --override: no device $name"
+            exit 2
+        }
+        dict set sizes $name [dict merge [dict get $sizes $name] $values]
+    }
+    dict set options --schematics 0
+}
+
 if {[dict get $options --schematics]} {
     dict for {name values} $sizes {
         ::kagtune::xschem_set [file join $root xschem kag_ddcc.sch] $name $values
@@ -64,19 +83,243 @@ if {[dict get $options --schematics]} {
 }
 
 # --------------------------------------------------------------
-# Bench runs
+# Uses and points
 # --------------------------------------------------------------
 
+# Tail reference current of each use, from the bench until kag_bias
+# exists. DDCC1 takes V1 = IN, V2 = X, V3 = XR; DDCC2 doubles IN.
+set uses {
+    ddcc1 {ib 12e-6 v1 vref v2 x0 v3 x0 out 1}
+    ddcc2 {ib 20e-6 v1 vref v2 vref v3 vref out 2}
+}
 set points {
     tt  {corner tt temp 27  vdd 1.60}
     ss  {corner ss temp -40 vdd 1.52}
     ff  {corner ff temp 125 vdd 1.52}
     ffh {corner ff temp 125 vdd 1.68}
 }
-set figures {
-    theta_deg gain_err_ddcc2_pct gain_err_v1_pct gain_err_v2_pct gain_err_v3_pct
-    pm_ddcc2_deg pm_ddcc1_deg ugf_ddcc2_mhz ugf_ddcc1_mhz idd_ddcc2_ma idd_ddcc1_ma
+set selected [dict get $options --points]
+foreach {flag name} {--swing-in swing_in --swing-x swing_x} {
+    if {[catch {::kagtune::number $flag [dict get $options $flag]} $name]} {
+        puts stderr "kag_ddcc.tcl: [set $name]"
+        exit 2
+    }
 }
+foreach {flag value} [list --swing-in $swing_in --swing-x $swing_x] {
+    if {$value <= 0 || $value >= 0.4} {
+        puts stderr "kag_ddcc.tcl: $flag $value V is outside (0, 0.4) V"
+        exit 2
+    }
+}
+proc x0_of {vdd} { return [expr {0.65 * $vdd}] }
+
+# --------------------------------------------------------------
+# Bins
+# --------------------------------------------------------------
+
+set pfets {MP1 MP2 MP5 MS1 MS2 MI1}
+proc model_of {name} {
+    global pfets
+    return [expr {$name in $pfets ? "pfet_01v8_lvt" : "nfet_01v8_lvt"}]
+}
+proc size {name key} {
+    global sizes
+    return [dict get [dict get $sizes $name] $key]
+}
+# each finger is a device of its own to the kit's bins
+dict for {name values} $sizes {
+    if {![dict exists $values nf]} {
+        continue
+    }
+    set finger [expr {double([dict get $values W]) / [dict get $values nf]}]
+    if {[catch {::kagtune::device_check [model_of $name] [dict get $values L] $finger} message]} {
+        puts stderr "kag_ddcc.tcl: $name: $message"
+        exit 2
+    }
+}
+
+# --------------------------------------------------------------
+# Headroom budget from the tables
+# --------------------------------------------------------------
+
+# Each stack's least VDS - VDSAT at the extremes of its swing, with the
+# levels taken from the tables (VGS and VDSAT at the device's current
+# and finger width). The bar is 50 mV a device.
+proc table {name quantity point current vds {vsb 0}} {
+    set model [model_of $name]
+    set w [size $name W]
+    global options
+    if {[catch {::kagtune::lookup $model [dict get $point corner] [dict get $point temp] $quantity \
+        -dir [dict get $options --tables] -l [size $name L] -w [expr {double($w) / [size $name nf]}] -vds $vds -vsb $vsb \
+        -id_w [expr {$current / $w}]} value]} {
+        error "$name: $value"
+    }
+    return $value
+}
+proc tail_need {use name} {
+    global uses points
+    set point [dict get $points $name]
+    set tail [expr {[dict get $uses $use ib] * [size MTA W] / [size MNB W]}]
+    return [dict create need [expr {[table MTA vdsat $point $tail 0.2] + [table MCA vdsat $point $tail 0.2] + 0.1}]]
+}
+proc budget {use point} {
+    global uses swing_in swing_x
+    set vdd [dict get $point vdd]
+    set vref [expr {$vdd / 2}]
+    set x0 [x0_of $vdd]
+    set ib [dict get $uses $use ib]
+    set tail [expr {$ib * [size MTA W] / [size MNB W]}]
+    set sink [expr {$ib * [size MN6 W] / [size MNB W]}]
+    set vgs_pair [table M1 vgs $point [expr {$tail / 2}] 0.45]
+    set tail_need [expr {[table MTA vdsat $point $tail 0.2] + [table MCA vdsat $point $tail 0.2] + 0.1}]
+    set vsg_load [table MP1 vgs $point $tail 0.5]
+    set sat_pair [table M1 vdsat $point [expr {$tail / 2}] 0.45]
+    set sat_out [table MP5 vdsat $point $sink 0.5]
+    set sink_need [expr {[table MN6 vdsat $point $sink 0.2] + [table MN7 vdsat $point $sink 0.2] + 0.1}]
+    set gain [dict get $uses $use out]
+    # lowest and highest gate of each pair
+    set low_a [expr {$vref - $swing_in}]
+    if {$use eq "ddcc1"} {
+        set low_b [expr {$x0 - $swing_x}]
+        set high_b [expr {$x0 + $swing_x}]
+    } else {
+        set low_b $low_a
+        set high_b [expr {$vref + $swing_in}]
+    }
+    set high_a [expr {$vref + $gain * $swing_in}]
+    set drain [expr {$vdd - $vsg_load}]
+    set rows {}
+    lappend rows "tail A" [expr {$low_a - $vgs_pair - $tail_need}]
+    lappend rows "tail B" [expr {$low_b - $vgs_pair - $tail_need}]
+    lappend rows "pair A" [expr {$drain - ($high_a - $vgs_pair) - $sat_pair - 0.05}]
+    lappend rows "pair B" [expr {$drain - ($high_b - $vgs_pair) - $sat_pair - 0.05}]
+    lappend rows "output pfet" [expr {$vdd - ($vref + $gain * $swing_in) - $sat_out - 0.05}]
+    lappend rows "sink" [expr {$vref - $gain * $swing_in - $sink_need}]
+    return $rows
+}
+
+set budget_rows [dict create]
+dict for {name point} $points {
+    foreach use [dict keys $uses] {
+        if {[catch {budget $use $point} rows]} {
+            puts stderr "kag_ddcc.tcl: headroom budget of $use at $name: $rows"
+            exit 2
+        }
+        dict set budget_rows $name $use $rows
+    }
+}
+
+# Refused: a swing that puts a pair's common source below VSS at tt
+# leaves no room for any tail.
+foreach use [dict keys $uses] {
+    foreach {stack margin} [dict get $budget_rows tt $use] {
+        if {[string match "tail *" $stack]} {
+            set source [expr {$margin + [dict get [tail_need $use tt] need]}]
+            if {$source < 0} {
+                puts stderr [format "kag_ddcc.tcl: %s %s: the asked swing puts its pair's common source %.0f mV below VSS at tt" \
+                    $use $stack [expr {-1000 * $source}]]
+                exit 2
+            }
+        }
+    }
+}
+
+# --------------------------------------------------------------
+# Simulated margins at the swing extremes
+# --------------------------------------------------------------
+
+proc model_lib {} {
+    return [file join [::kagtune::pdk_root] sky130A libs.tech combined sky130.lib.spice]
+}
+proc devices {} {
+    global sizes
+    set names {}
+    dict for {name values} $sizes {
+        if {[dict exists $values nf]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+proc margin_deck {use point} {
+    global root uses swing_in swing_x
+    set vdd [dict get $point vdd]
+    set deck "* kag_ddcc margins\n.lib [model_lib] [dict get $point corner]\n"
+    append deck ".include [file join $root netlist kag_ddcc.spice]\n"
+    append deck ".param vref = [expr {$vdd / 2}] x0 = [x0_of $vdd]\n"
+    append deck "XDUT VDD 0 V1 V2 V3 OUT OUT IB 0 kag_ddcc\nVdd VDD 0 $vdd\n"
+    append deck "Ib VDD IB [dict get $uses $use ib]\nRl OUT VR 10k\nVr VR 0 {vref}\n"
+    foreach port {v1 v2 v3} {
+        append deck "V$port $port 0 {[dict get $uses $use $port]}\n"
+    }
+    append deck ".control\nset num_threads=1\nset temp=[dict get $point temp]\n"
+    set vref [expr {$vdd / 2}]
+    if {$use eq "ddcc1"} {
+        # IN on V1, X on V2 about X0. OUT = IN - X + XR stays within the
+        # swing of IN, so X = IN - OUT, at most the window's swing.
+        set steps {}
+        foreach d1 [list -$swing_in 0 $swing_in] {
+            foreach dout [list -$swing_in 0 $swing_in] {
+                set d2 [expr {min($swing_x, max(-$swing_x, $d1 - $dout))}]
+                lappend steps $d1 $d2 [expr {$vref + $d1}] [expr {[x0_of $vdd] + $d2}] v1 v2
+            }
+        }
+    } else {
+        # IN on V1 and V3 at once
+        foreach d [list -$swing_in 0 $swing_in] {
+            lappend steps $d $d [expr {$vref + $d}] [expr {$vref + $d}] v1 v3
+        }
+    }
+    foreach {d1 d2 level1 level2 port1 port2} $steps {
+        append deck "alter v$port1 dc = $level1\nalter v$port2 dc = $level2\nop\n"
+        append deck "echo \"point $d1 $d2\"\n"
+        foreach name [devices] {
+            set vector "@m.xdut.x[string tolower $name].msky130_fd_pr__[model_of $name]"
+            append deck "let vds = $vector\[vds\]\nlet sat = $vector\[vdsat\]\n"
+            append deck "echo \"device $name \$&vds \$&sat\"\n"
+        }
+        append deck "destroy all\n"
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+proc run_deck {path deck} {
+    set channel [open $path w]
+    puts $channel $deck
+    close $channel
+    if {[catch {exec ngspice -b $path 2> [file rootname $path].log} text]} {
+        error "ngspice failed on $path: $text"
+    }
+    return $text
+}
+# least VDS - VDSAT of each device over the points, and where
+proc margins {use name point} {
+    global out
+    set text [run_deck [file join $out margins_${use}_$name.spice] [margin_deck $use $point]]
+    set worst [dict create]
+    set where ""
+    foreach line [split $text \n] {
+        if {[regexp {^point (\S+) (\S+)} $line -> d1 d2]} {
+            set where [format "IN %+.0f X %+.0f mV" [expr {1000 * $d1}] [expr {1000 * $d2}]]
+        } elseif {[regexp {^device (\S+) (\S+) (\S+)$} $line -> device vds sat]} {
+            if {![string is double -strict $vds] || ![string is double -strict $sat]} {
+                error "margins $use $name: unparsed line \"$line\""
+            }
+            set margin [expr {abs($vds) - abs($sat)}]
+            if {![dict exists $worst $device] || $margin < [lindex [dict get $worst $device] 0]} {
+                dict set worst $device [list $margin $where]
+            }
+        }
+    }
+    if {[dict size $worst] != [llength [devices]]} {
+        error "margins $use $name: [dict size $worst] devices read, wanted [llength [devices]]"
+    }
+    return $worst
+}
+
+# --------------------------------------------------------------
+# Bench runs
+# --------------------------------------------------------------
 
 # The bench deck carries no models or cells, as sign-off supplies them,
 # so they are put in after its title line here.
@@ -85,26 +328,38 @@ proc run_bench {name point} {
     set channel [open [file join $root benches ddcc_ac.spice]]
     set lines [split [read $channel] \n]
     close $channel
-    set lib [file join [::kagtune::pdk_root] sky130A libs.tech combined sky130.lib.spice]
     set deck [lindex $lines 0]\n
-    append deck ".lib $lib [dict get $point corner]\n"
+    append deck ".lib [model_lib] [dict get $point corner]\n"
     append deck ".include [file join $root netlist kag_ddcc.spice]\n"
     append deck ".temp [dict get $point temp]\n.param vdd = [dict get $point vdd]\n"
     append deck [join [lrange $lines 1 end] \n]
-    set path [file join $out ddcc_ac_$name.spice]
-    set channel [open $path w]
-    puts $channel $deck
-    close $channel
-    if {[catch {exec ngspice -b $path 2> [file join $out ddcc_ac_$name.log]} text]} {
-        error "ngspice failed on $path: $text"
-    }
+    set text [run_deck [file join $out ddcc_ac_$name.spice] $deck]
     set values [dict create]
     foreach line [split $text \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> key value] && [string is double -strict $value]} {
             dict set values $key $value
         }
     }
+    if {[dict size $values] == 0} {
+        error "ddcc_ac at $name printed no figure"
+    }
     return $values
+}
+
+# power-down current of one use: PD high, IB off
+proc pd_current {use point} {
+    global root out
+    set vdd [dict get $point vdd]
+    set deck "* kag_ddcc power-down\n.lib [model_lib] [dict get $point corner]\n"
+    append deck ".include [file join $root netlist kag_ddcc.spice]\n.temp [dict get $point temp]\n"
+    append deck "XDUT VDD 0 V1 V2 V3 OUT OUT IB PD kag_ddcc\nVdd VDD 0 $vdd\nVpd PD 0 $vdd\n"
+    append deck "Rib VDD IB 1g\nV1 V1 0 [expr {$vdd / 2}]\nV2 V2 0 [x0_of $vdd]\nV3 V3 0 [x0_of $vdd]\n"
+    append deck ".control\nset num_threads=1\nop\nlet ipd = -1e9 * i(vdd)\necho \"ipd_na = \$&ipd\"\n.endc\n.end\n"
+    set text [run_deck [file join $out pd_$use.spice] $deck]
+    if {![regexp -line {^ipd_na = (\S+)$} $text -> value] || ![string is double -strict $value]} {
+        error "power-down run printed no current"
+    }
+    return $value
 }
 
 # --------------------------------------------------------------
@@ -113,32 +368,106 @@ proc run_bench {name point} {
 
 proc verdict {key value} {
     switch -glob -- $key {
-        theta_deg       { set ok [expr {$value <= 3}] }
+        theta_deg       { set ok [expr {abs($value) <= 3}] }
+        gain_err_v1_*   { return "" }
         gain_err_*      { set ok [expr {abs($value) <= 0.5}] }
         pm_*            { set ok [expr {$value >= 60}] }
         idd_ddcc2_ma    { set ok [expr {$value <= 0.75}] }
         idd_ddcc1_ma    { set ok [expr {$value <= 0.40}] }
+        cx_v2_ff        { set ok [expr {$value <= 30}] }
         default         { return "" }
     }
     return [expr {$ok ? "met" : "missed"}]
 }
 
-set selected [dict get $options --points]
-set failed 0
+set report ""
+proc say {text} {
+    global report
+    puts $text
+    append report $text \n
+}
+
+say "## Headroom budget from the tables (VDS - VDSAT - 50 mV a device, mV)\n"
+say "| use | stack | [join [dict keys $points] { | }] |"
+say "|---|---|[string repeat ---| [dict size $points]]"
+foreach use [dict keys $uses] {
+    foreach {stack margin} [dict get $budget_rows tt $use] {
+        set line "| $use | $stack |"
+        dict for {name point} $points {
+            set value [dict get [dict get $budget_rows $name $use] $stack]
+            append line [format " %+.0f%s |" [expr {1000 * $value}] [expr {$value < 0 ? " short" : ""}]]
+        }
+        say $line
+    }
+}
+
+if {[dict get $options --margins]} {
+    say "\n## Simulated least VDS - VDSAT at the swing extremes (mV; bar 50)\n"
+    say "DDCC1 steps IN and OUT over their swing, X = IN - OUT within the window's swing; DDCC2 steps IN on V1 and V3 (X names that step). Switches and the inverter are left out.\n"
+    set crossings {ss ff}
+    say "| device | [join [lmap c $crossings {list ddcc1 $c}] { | }] | [join [lmap c $crossings {list ddcc2 $c}] { | }] |"
+    say "|---|[string repeat ---| [expr {2 * [llength $crossings]}]]"
+    set table [dict create]
+    foreach use [dict keys $uses] {
+        foreach name $crossings {
+            dict set table $use $name [margins $use $name [dict get $points $name]]
+        }
+    }
+    set shorts 0
+    foreach device [devices] {
+        # switches and the inverter sit in triode by design
+        if {$device in {MI1 MI2 MNC MNC3 MS1 MS2 MSB}} {
+            continue
+        }
+        set line "| $device |"
+        foreach use [dict keys $uses] {
+            foreach name $crossings {
+                lassign [dict get $table $use $name $device] margin where
+                set mark [expr {$margin < 0.05 ? " short" : ""}]
+                incr shorts [expr {$margin < 0.05}]
+                append line [format " %+.0f at %s%s |" [expr {1000 * $margin}] $where $mark]
+            }
+        }
+        say $line
+    }
+    say "\nmargin_shorts = $shorts"
+}
+
+say "\n## Bench figures (ddcc_ac, schematic netlist)\n"
+set bench [dict create]
+set ran {}
 dict for {name point} $points {
     if {$selected ne "all" && $name ni [split $selected ,]} {
         continue
     }
-    set values [run_bench $name $point]
-    puts [format "%s: %s, %s C, %.2f V" $name [dict get $point corner] [dict get $point temp] [dict get $point vdd]]
-    foreach key $figures {
-        if {![dict exists $values $key]} {
-            puts "  $key missing"
-            set failed 1
-            continue
+    dict set bench $name [run_bench $name $point]
+    lappend ran $name
+}
+if {[llength $ran] > 0} {
+    set header "| figure |"
+    foreach name $ran {
+        set point [dict get $points $name]
+        append header [format " %s %s C %.2f V |" [dict get $point corner] [dict get $point temp] [dict get $point vdd]]
+    }
+    say $header
+    say "|---|[string repeat ---| [llength $ran]]"
+    foreach key [dict keys [dict get $bench [lindex $ran 0]]] {
+        set line "| $key |"
+        foreach name $ran {
+            if {![dict exists $bench $name $key]} {
+                error "ddcc_ac at $name printed no $key"
+            }
+            set value [dict get $bench $name $key]
+            set mark [verdict $key $value]
+            append line [format " %.3f%s |" $value [expr {$mark eq "" ? "" : " $mark"}]]
         }
-        set value [dict get $values $key]
-        puts [format "  %-20s %9.3f  %s" $key $value [verdict $key $value]]
+        say $line
     }
 }
-exit $failed
+set leak_point {corner ff temp 125 vdd 1.68}
+say [format "\nPower-down current, ff, 125 C, 1.68 V, PD high, IB open:\n\nipd_na = %.2f" [pd_current ddcc1 $leak_point]]
+if {[dict get $options --report] ne ""} {
+    set channel [open [dict get $options --report] w]
+    puts -nonewline $channel $report
+    close $channel
+}

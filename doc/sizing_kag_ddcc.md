@@ -4,24 +4,29 @@
 
 kag_ddcc is a differential difference amplifier with unity feedback, so
 V(OUT) = V1 − V2 + V3. Two nfet_01v8_lvt pairs are paired as (V1, FB) and
-(V3, V2), which balances DDCC1 at DC for any X0. Their drains share one
-pfet_01v8_lvt mirror load (MP1, MP2). A pfet common-source stage (MP5) with a
-self-cascoded nfet sink (MN7 over MN6) drives OUT, and the first stage is
-compensated by a MIM capacitor CC in series with a poly resistor RC from the
-mirror output to OUT. The tail current enters at IB into a self-cascoded
-diode (MNC2 over MNB), and every tail and the sink copy that gate.
+(V3, V2), which balances DDCC1 at DC for any X0. Each pair has its body on
+its own common source (SA, SB), so the level difference between the pairs
+in DDCC1 does not move gm through the body effect; in layout each pair
+sits in its own isolated p-well. Both pairs drive one pfet_01v8_lvt mirror
+(MP1, MP2). A pfet common-source stage MP5 drives OUT against a cascoded
+nfet sink (MN7 over MN6), and CC in series with RC from the mirror output
+D2 to OUT sets the loop's unity gain and phase margin.
 
-Each pair has its body on its own common source, so the 0.2 V between the
-pairs' levels in DDCC1 does not change gm through the body effect. In layout
-each pair therefore needs its own isolated p-well.
+The tail current enters at IB. It flows through RB from the cascode gate
+NC to the bias gate NB, so NC sits IB·RB above NB and holds the lower
+devices of the tails (MTA, MTB), the bias stack (MNB) and the sink (MN6)
+in saturation under their cascodes (MCA, MCB, MNC2, MN7). MP5 runs at the
+mirror's current density, so the mirror is balanced at DC.
+
+CF, from V3 to the mirror's diode node D1, is a lead for the DDCC2 use. In
+DDCC2, V3 is IN: the current through CF is mirrored into D2 with the sign of
+the input pairs, which puts a zero at about 2·gm(M1)/CF in the closed loop.
+Its lag term is CC/gm(M1), so with CF near twice CC the two track over the
+corners. In DDCC1, V3 is XR, which carries no signal, and CF only loads D1.
 
 Power-down is PD high. MS1 and MS2 cut the first and second stages at VDD,
-MSB opens the IB input, and MNC pulls the tail gate to VSS. OUT is then
-high-impedance. The inverter MI1, MI2 makes the switch gate PDB.
-
-The ports are listed in the table below. FB is the inverting input of the
-first pair; the tile ties it to OUT, and the bench opens it at AC to measure
-the loop.
+MSB opens the IB input, and MNC and MNC3 pull NB and NC to VSS. OUT is
+then high-impedance. The inverter MI1, MI2 makes the switch gate PDB.
 
 | port | direction | function |
 |---|---|---|
@@ -35,81 +40,142 @@ the loop.
 
 ## 2. Sizes
 
-The sizes are held in the sizing script, which writes them into the
-schematic. They are listed below (W and L in µm).
+The sizes are held in `sizing/kag_ddcc.tcl`, which writes them into the
+schematic and checks each finger against the kit's bins (W and L in µm).
 
 | devices | type | W | L | nf |
 |---|---|---|---|---|
-| M1, M2, M3, M4 | nfet_01v8_lvt | 20 | 0.5 | 10 |
-| MCA, MTA, MCB, MTB | nfet_01v8_lvt | 48 | 2 | 12 |
-| MNC2, MNB | nfet_01v8_lvt | 8 | 2 | 2 |
-| MN7, MN6 | nfet_01v8_lvt | 160 | 2 | 40 |
-| MP1, MP2 | pfet_01v8_lvt | 24 | 1 | 6 |
-| MP5 | pfet_01v8_lvt | 80 | 0.35 | 20 |
+| M1, M2, M3, M4 | nfet_01v8_lvt | 40 | 0.5 | 10 |
+| MTA, MCA, MTB, MCB | nfet_01v8_lvt | 96 | 2 | 24 |
+| MNB, MNC2 | nfet_01v8_lvt | 16 | 2 | 4 |
+| MN6, MN7 | nfet_01v8_lvt | 320 | 2 | 80 |
+| MP1, MP2 | pfet_01v8_lvt | 8 | 0.35 | 2 |
+| MP5 | pfet_01v8_lvt | 26.4 | 0.35 | 6 |
 | MS1 | pfet_01v8_lvt | 20 | 0.35 | 4 |
 | MS2 | pfet_01v8_lvt | 60 | 0.35 | 12 |
-| MSB | nfet_01v8_lvt | 2 | 0.15 | 1 |
-| MNC | nfet_01v8_lvt | 1 | 0.5 | 1 |
+| MSB | nfet_01v8_lvt | 10 | 0.15 | 2 |
+| MNC, MNC3 | nfet_01v8_lvt | 1 | 0.5 | 1 |
 | MI1 | pfet_01v8_lvt | 1 | 0.35 | 1 |
 | MI2 | nfet_01v8_lvt | 1 | 0.15 | 1 |
-| CC | cap_mim_m3_1 | 8 | 8 | |
-| RC | res_high_po_0p69 | | 2 | |
+| CC | cap_mim_m3_1 | 13 | 13 | |
+| CF | cap_mim_m3_1 | 18 | 18 | |
+| RC | res_high_po_0p69 | | 6 | |
+| RB | res_high_po_0p69 | | 36 | |
 
-## 3. Figures
+The tails carry 6·IB (72 µA in DDCC1, 120 µA in DDCC2), the sink 20·IB.
 
-The ddcc_ac testbench runs both uses in one deck. DDCC2 takes V1 = V3 = IN
-and V2 = VR into 1 pF in series with 900 Ω. DDCC1 takes V1 at VREF and
-V2 = V3 at X0 = 0.65·VDD into 0.5 pF ∥ 10 kΩ. The lag θ is that of DDCC2
-at 50 MHz, the path gain errors are taken at 1 MHz, and the phase margin of
-each use is read with FB opened at AC. The current is drawn from VDD by each
-cell alone, with IB from the testbench.
+## 3. Attempts
 
-The schematic figures below were taken with `tclsh sizing/kag_ddcc.tcl` on
-2026-12-22 (models from the kit's combined library, schematic netlist).
+| attempt | change | result on the schematic |
+|---|---|---|
+| 1 | self-cascoded tails (top and bottom on one gate), mirror L = 1 µm, MP5 W = 80 µm at L = 0.35 µm | MP5 ran at a third of the mirror's current density, so the mirror output sat 0.4 V above its diode at ff 125 °C with MP2 in triode; path errors 1.2 to 6.8%, DDCC1 phase margin 15 to 49° |
+| 2 | one current density in mirror and MP5; true cascodes biased through RB; wider, longer pairs; CC 13 µm, RC 6 µm; CF lead | θ met at tt and ss, phase margin of DDCC2 met; path errors, Cx and headroom missed (below) |
 
-| figure | target | tt 27 °C 1.60 V | ss −40 °C 1.52 V | ff 125 °C 1.52 V | ff 125 °C 1.68 V |
+## 4. Figures
+
+The figures below are the output of `tclsh sizing/kag_ddcc.tcl --report
+build/sizing/kag_ddcc.md`, run on 2026-12-22 on the schematic netlist of
+commit 9259aa5 with the kit's combined models (run by `make sizing` in
+CI). The first table is the tool's headroom budget from the corner tables:
+each stack's VDS − VDSAT less the 50 mV bar per device, at the lowest or
+highest gate and output of its swing (IN ± 125 mV, X0 ± 235 mV, DDCC2's
+OUT ± 250 mV). The second is the same margin simulated by ngspice at the
+extremes of the swing at the two headroom crossings. Both find pair A's
+tail stack short at every point; the simulated shortfall is larger (DDCC2
+at ss: MCA −229 mV and MTA −60 mV, a stack total of −389 mV with the two
+50 mV bars, against −304 mV from the tables, which read VGS at
+VDS = 0.45 V and VDSAT at 0.2 V). The bench
+figures follow the ddcc_ac deck, which `signoff sim` runs in its own
+compatibility mode, so its figures differ slightly (the rows in
+`signoff/ddcc.toml` and `signoff/pending` carry those).
+
+### Headroom budget from the tables (VDS - VDSAT - 50 mV a device, mV)
+
+| use | stack | tt | ss | ff | ffh |
 |---|---|---|---|---|---|
-| θ DDCC2 (°) | ≤ 3 | 3.37 missed | 2.19 met | 8.00 missed | 9.12 missed |
-| gain error DDCC2 against 2 (%) | ±0.5 | +0.40 met | +0.56 missed | +1.90 missed | +0.80 missed |
-| gain error V1 path (%) | ±0.5 | −0.47 met | −0.37 met | −6.12 missed | −6.39 missed |
-| gain error V2 path (%) | ±0.5 | +1.22 missed | +5.12 missed | +3.73 missed | +3.98 missed |
-| gain error V3 path (%) | ±0.5 | +2.00 missed | +6.80 missed | +4.72 missed | +4.76 missed |
-| phase margin DDCC2 (°) | ≥ 60 | 47.0 missed | 44.9 missed | 57.9 missed | 63.6 met |
-| phase margin DDCC1 (°) | ≥ 60 | 19.8 missed | 15.2 missed | 45.7 missed | 48.7 missed |
-| loop unity gain DDCC2 (MHz) | | 375 | 410 | 228 | 229 |
-| loop unity gain DDCC1 (MHz) | | 304 | 357 | 180 | 178 |
-| current DDCC2 (mA) | ≤ 0.75 | 0.621 met | 0.580 met | 0.617 met | 0.633 met |
-| current DDCC1 (mA) | ≤ 0.40 | 0.384 met | 0.379 met | 0.388 met | 0.390 met |
+| ddcc1 | tail A | -177 short | -241 short | -197 short | -117 short |
+| ddcc1 | tail B | -47 short | -123 short | -79 short | +25 |
+| ddcc1 | pair A | +420 | +287 | +485 | +565 |
+| ddcc1 | pair B | +70 | -51 short | +147 | +203 |
+| ddcc1 | output pfet | +316 | +347 | +175 | +255 |
+| ddcc1 | sink | +361 | +364 | +262 | +342 |
+| ddcc2 | tail A | -253 short | -304 short | -293 short | -213 short |
+| ddcc2 | tail B | -253 short | -304 short | -293 short | -213 short |
+| ddcc2 | pair A | +195 | +82 | +232 | +312 |
+| ddcc2 | pair B | +320 | +207 | +357 | +437 |
+| ddcc2 | output pfet | +112 | +159 | -52 short | +28 |
+| ddcc2 | sink | +187 | +200 | +73 | +153 |
 
-The same deck run by `signoff sim` on the schematic netlist at tt (a scratch
-configuration with the project's limits, 2026-12-22) reads the kit's
-continuous models and differs slightly. Its figures are given below.
+### Simulated least VDS - VDSAT at the swing extremes (mV; bar 50)
 
-| figure | tt 27 °C 1.60 V, signoff sim |
-|---|---|
-| θ DDCC2 (°) | 3.29 missed |
-| gain error DDCC2, V1, V2, V3 paths (%) | +0.35 met, −0.60 missed, +1.68 missed, +2.20 missed |
-| phase margin DDCC2, DDCC1 (°) | 44.7 missed, 17.7 missed |
-| current DDCC2, DDCC1 (mA) | 0.617 met, 0.383 met |
+DDCC1 steps IN and OUT over their swing, X = IN - OUT within the window's swing; DDCC2 steps IN on V1 and V3 (X names that step). Switches and the inverter are left out.
 
-## 4. Open points
+| device | ddcc1 ss | ddcc1 ff | ddcc2 ss | ddcc2 ff |
+|---|---|---|---|---|
+| M1 | +303 at IN +125 X +0 mV | +499 at IN +125 X +0 mV | +175 at IN +125 X +125 mV | +284 at IN +125 X +125 mV |
+| M2 | +312 at IN +125 X +0 mV | +473 at IN +125 X +0 mV | +164 at IN +125 X +125 mV | +248 at IN +125 X +125 mV |
+| M3 | +64 at IN +125 X +235 mV | +283 at IN +125 X +235 mV | +250 at IN +125 X +125 mV | +348 at IN +125 X +125 mV |
+| M4 | -4 at IN +125 X +235 mV short | +158 at IN +125 X +235 mV | +319 at IN +125 X +125 mV | +424 at IN +125 X +125 mV |
+| MCA | -164 at IN -125 X +0 mV short | -119 at IN -125 X +0 mV short | -229 at IN -125 X -125 mV short | -310 at IN -125 X -125 mV short |
+| MTA | -37 at IN -125 X +0 mV short | +9 at IN -125 X +0 mV short | -60 at IN -125 X -125 mV short | -55 at IN -125 X -125 mV short |
+| MCB | +100 at IN -125 X -235 mV | +167 at IN -125 X -235 mV | -166 at IN -125 X -125 mV short | -221 at IN -125 X -125 mV short |
+| MTB | +89 at IN -125 X -235 mV | +62 at IN -125 X -235 mV | +13 at IN -125 X -125 mV short | +35 at IN -125 X -125 mV short |
+| MNC2 | +347 at IN -125 X +0 mV | +156 at IN -125 X +0 mV | +295 at IN -125 X -125 mV | +37 at IN -125 X -125 mV short |
+| MNB | +92 at IN -125 X +0 mV | +61 at IN -125 X +0 mV | +139 at IN -125 X -125 mV | +159 at IN -125 X -125 mV |
+| MP1 | +609 at IN -125 X +0 mV | +75 at IN -125 X +0 mV | +620 at IN -125 X -125 mV | +99 at IN -125 X -125 mV |
+| MP2 | +585 at IN +0 X +125 mV | -2 at IN +0 X +125 mV short | -16 at IN -125 X -125 mV short | +34 at IN -125 X -125 mV short |
+| MP5 | +379 at IN +125 X +0 mV | +185 at IN -125 X -235 mV | +205 at IN +125 X +125 mV | -47 at IN +125 X +125 mV short |
+| MN7 | +368 at IN +0 X +125 mV | +317 at IN -125 X +0 mV | -244 at IN -125 X -125 mV short | -22 at IN -125 X -125 mV short |
+| MN6 | +92 at IN +0 X +125 mV | +63 at IN -125 X +0 mV | -77 at IN -125 X -125 mV short | +152 at IN -125 X -125 mV |
 
-The V2 and V3 paths of DDCC1 run 1.2 to 6.8% above the V1 path. At tt the
-tails differ by 2.5% with 0.23 V between their drains, so the self-cascode
-does not hold the tail current against the level difference of the pairs.
-A true cascode with its own bias is the next step. At ff 125 °C the V1 path
-itself falls by 6%, which points to a device leaving saturation at the low
-pair's common source.
+margin_shorts = 21
 
-DDCC1 has 15 to 49° of phase margin into 0.5 pF. Its output pole at
-gm(MP5)/0.5 pF lies near the loop's unity gain, so DDCC1 needs a larger CC or
-more output-stage current than DDCC2, which one schematic with one size set
-does not give.
+### Bench figures (ddcc_ac, schematic netlist)
 
-The loop of DDCC2 reaches only 0.23 to 0.41 GHz. At tt and ss its low phase
-margin peaks the closed loop and brings θ down to 3.4 and 2.2°, so the θ met
-at ss is not a margin. A single-pole loop would need about 0.95 GHz for
-3° at 50 MHz.
+| figure | tt 27 C 1.60 V | ss -40 C 1.52 V | ff 125 C 1.52 V | ff 125 C 1.68 V |
+|---|---|---|---|---|
+| theta_deg | 2.572 met | 0.892 met | 5.296 missed | 5.803 missed |
+| gain_err_ddcc2_pct | 0.997 missed | 2.454 missed | 1.888 missed | 1.382 missed |
+| gain_err_v2_pct | 3.236 missed | 5.234 missed | 3.701 missed | 2.306 missed |
+| gain_err_v3_pct | 13.397 missed | 13.098 missed | 16.874 missed | 15.292 missed |
+| gain_err_ddcc2_1mhz_pct | -0.490 met | -0.027 met | -0.923 missed | -1.075 missed |
+| gain_err_v1_1mhz_pct | -1.478 | -0.962 | -3.018 | -3.031 |
+| gain_err_v2_1mhz_pct | 0.495 met | 1.957 missed | 0.729 missed | 0.689 missed |
+| gain_err_v3_1mhz_pct | 0.557 missed | 2.009 missed | 0.826 missed | 0.774 missed |
+| pm_ddcc2_deg | 75.717 met | 71.823 met | 72.643 met | 75.934 met |
+| pm_ddcc1_deg | 60.730 met | 54.055 missed | 64.637 met | 70.735 met |
+| ugf_ddcc2_mhz | 228.681 | 215.019 | 157.333 | 165.714 |
+| ugf_ddcc1_mhz | 170.761 | 202.122 | 119.117 | 120.716 |
+| lag_ddcc1_deg | 10.907 | 6.560 | 16.594 | 19.248 |
+| lag_hand_deg | 16.320 | 13.895 | 22.770 | 22.499 |
+| lag_ratio | 0.668 | 0.472 | 0.729 | 0.856 |
+| cx_v2_ff | 60.108 missed | 60.420 missed | 59.900 missed | 60.870 missed |
+| idd_ddcc2_ma | 0.635 met | 0.505 met | 0.633 met | 0.637 met |
+| idd_ddcc1_ma | 0.384 met | 0.383 met | 0.384 met | 0.384 met |
 
-Headroom (VDS − VDSAT ≥ 50 mV), input capacitance at V2, power-down leakage,
-layout and the extracted figures are not covered here.
+Power-down current, ff, 125 C, 1.68 V, PD high, IB open:
+
+ipd_na = 863.52
+
+## 5. Open points
+
+Pair A's tail has no headroom. Its gate sits at VDD/2 − 125 mV at the low
+end of IN, and an nfet_01v8_lvt pair needs about 0.63 V of VGS at
+ss, −40 °C (30 µA, W = 20 µm, L = 0.5 µm, measured), so its common source
+reaches 0.01 to 0.15 V and neither a single tail nor a cascode keeps 50 mV.
+The tails then differ with the 0.28 V between the pairs' levels in DDCC1,
+which is most of the X path error. A pfet pair at the same level has no
+room either. A native nfet_03v3_nvt pair (VGS about 0 V at ss, −40 °C,
+−0.30 V at ff, 125 °C, measured at 30 µA, W = 20 µm, L = 0.5 µm) fits
+at VDD/2 but not at X0 + 235 mV at ff, 125 °C, where its source would sit
+above VDD; two device types in the two pairs would not hold their gm ratio
+to 0.5% over the corners. This goes back to review as finding R20: X0 at
+VDD/2 would let one native pair type serve both pairs, at the cost of the
+EOTA's own headroom.
+
+CF lowers the mirror pole, which the X and FB paths pass and the V1 path
+does not, so at 50 MHz the X path runs 3 to 7% above the V1 path and the
+V3 path 13 to 17% (CF's own zero). The DDCC2 lag is met at tt and ss but
+reaches 4.7 to 5.8° at ff, 125 °C, where the loop's unity gain falls to
+0.16 GHz. The input capacitance at V2 is 60 fF against the 30 fF budget:
+the 40 µm input devices set it.
