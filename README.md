@@ -24,8 +24,8 @@ is signed off. `SIGNOFF OPEN` means that every failing item stands in
 
 | target           | what it runs                                                         |
 |------------------|----------------------------------------------------------------------|
-| `make tables`    | the tt, 27 °C device tables under `build/tables`                     |
-| `make sizing`    | `sizing/kag_eota.tcl`: sizes into the schematics, prediction, margins |
+| `make tables`    | the device tables at five corners and three temperatures, `build/tables` |
+| `make sizing`    | `sizing/kag_eota.tcl` and `sizing/kag_ddcc.tcl`: sizes into the schematics, prediction, margins, bench figures |
 | `make netlists`  | xschem netlists of `xschem/*.sch` into `netlist/`                    |
 | `make layouts`   | the Magic layouts of kag_ota and kag_eota under `build/layout`       |
 | `make check-ring`| the p-tap guard-ring check on kag_eota's GDS                         |
