@@ -155,15 +155,18 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
      - an isolated p-well (deep n-well) for each pair in the layout
      - kag_ddcc layout step; not built (``project:ddcc_pwell``)
    * - R20
-     - DDCC1's pair A sits at VDD/2 − 125 mV and pair B at X0 + 235 mV; an
-       nfet_01v8_lvt pair needs about 0.63 V of VGS at ss, −40 °C, so pair
-       A's tail has no headroom, and a native nfet_03v3_nvt pair (VGS
-       −0.30 V at ff, 125 °C) would put pair B's source above VDD there;
-       two device types would not hold the pairs' gm ratio to 0.5%
+     - DDCC1's pair A sits at VDD/2 − 125 mV and pair B at X0 + 235 mV, and
+       DDCC2's pair A follows OUT to VDD/2 ± 250 mV; an nfet_01v8_lvt pair
+       needs about 0.63 V of VGS at ss, −40 °C, so pair A's tail has no
+       headroom at the low end, and a native nfet_03v3_nvt pair (VGS
+       −0.30 V at ff, 125 °C) puts its source 0.3 V above its gate at the
+       high end, where a mirror load at 1.52 V leaves it no VDS; two device
+       types would not hold the pairs' gm ratio to 0.5%
      - high
-     - not fixed in this step; X0 at VDD/2 would let one native pair type
-       serve both pairs, at the cost of the EOTA's headroom; goes back to
-       review
+     - not fixed in this step; no single pair type closes both ends at both
+       headroom crossings with a mirror load, even with X0 at VDD/2; matched
+       level-shifting followers at the four inputs, or a folded load, go
+       back to review
      - headroom budget and simulated margins of ``sizing/kag_ddcc.tcl``
        (``doc/sizing_kag_ddcc.md``, ``project:ddcc_headroom``); the X path
        rows ``gain_err_v2*``
@@ -174,7 +177,9 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
      - medium
      - kept: V3 carries XR in DDCC1, which holds no signal, so the V3 path
        has its own row and stays out of the flatness share; the X path
-       error at 50 MHz is measured and listed
+       error at 50 MHz is measured and listed; a port on the mirror node
+       would let the tile place CF at DDCC2 alone (1.2 to 2.8% X path error
+       at 50 MHz without CF against 2.3 to 5.2% with it, schematic)
      - ddcc_ac rows ``theta*``, ``gain_err_v2*``, ``gain_err_v3*``;
        ``tests/cases/ddcc_share/v3_left_out``
 

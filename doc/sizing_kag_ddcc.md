@@ -167,11 +167,13 @@ The tails then differ with the 0.28 V between the pairs' levels in DDCC1,
 which is most of the X path error. A pfet pair at the same level has no
 room either. A native nfet_03v3_nvt pair (VGS about 0 V at ss, −40 °C,
 −0.30 V at ff, 125 °C, measured at 30 µA, W = 20 µm, L = 0.5 µm) fits
-at VDD/2 but not at X0 + 235 mV at ff, 125 °C, where its source would sit
-above VDD; two device types in the two pairs would not hold their gm ratio
-to 0.5% over the corners. This goes back to review as finding R20: X0 at
-VDD/2 would let one native pair type serve both pairs, at the cost of the
-EOTA's own headroom.
+at VDD/2 − 125 mV but not at the high end of the swings (X0 + 235 mV in
+DDCC1, VDD/2 + 250 mV on FB in DDCC2) at ff, 125 °C, where its source
+rises 0.3 V above its gate and a mirror load at 1.52 V leaves it no VDS;
+two device types in the two pairs would not hold their gm ratio to 0.5%
+over the corners. This goes back to review as finding R20: matched
+level-shifting followers at the four inputs, or a folded load, are the
+candidates.
 
 CF lowers the mirror pole, which the X and FB paths pass and the V1 path
 does not, so at 50 MHz the X path runs 3 to 7% above the V1 path and the
@@ -179,3 +181,8 @@ V3 path 13 to 17% (CF's own zero). The DDCC2 lag is met at tt and ss but
 reaches 4.7 to 5.8° at ff, 125 °C, where the loop's unity gain falls to
 0.16 GHz. The input capacitance at V2 is 60 fF against the 30 fF budget:
 the 40 µm input devices set it.
+
+The benches feed IB at a fixed 12 and 20 µA at every temperature. The
+plan's β-multiplier gives about 1.5 times its 27 °C current at 125 °C,
+which would raise the loop's unity gain at ff, 125 °C, where the lag
+misses; the figures here do not count it until kag_bias exists.
