@@ -80,6 +80,7 @@ test-checks: check-sizing layouts
 	sh checks/eota_share.test.sh
 	sh tests/ddcc_share/run_tests.sh
 	sh tests/sizing_ddcc/run_tests.sh
+	sh tests/ddcc_ac/run_tests.sh
 	sh tests/predict_extracted/run_tests.sh
 	sh tests/listed_miss/run_tests.sh
 	sh tests/r_sweep/run_tests.sh
