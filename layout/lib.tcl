@@ -25,6 +25,13 @@ namespace eval lib {
     variable psd_well_gap 0.30
     variable min_allc     0.26
 
+    # isolated p-wells: row edge to n-well, n-well over the deep
+    # n-well edge inside and outside, n-well bar between wells
+    variable iso_gap      0.45
+    variable dnwell_in    1.05
+    variable dnwell_out   0.45
+    variable iso_bar      1.00
+
     variable top      ""
     variable devices  {}
     variable ports    {}
@@ -38,6 +45,7 @@ namespace eval lib {
     variable nnet     VDD
     variable with_ring 1
     variable outline  {}
+    variable wells    {}
 }
 
 # ==============================================================
@@ -296,6 +304,36 @@ proc lib::res_cell {model w l} {
     return $name
 }
 
+# MIM capacitor; top is the met4 over the top plate, bottom the met4
+# strip on the bottom plate's contacts
+proc lib::mim_cell {model w l} {
+    variable geom
+    set name [format "kag_%s_w%s_l%s" [string map {sky130_fd_pr__ ""} $model] \
+                  [lib::short_number $w] [lib::short_number $l]]
+    if {[info exists geom($name)]} {return $name}
+
+    lib::new_cell $name
+    set params [dict merge [sky130::${model}_defaults] [dict create w $w l $l nx 1 ny 1]]
+    sky130::${model}_draw $params
+    save $name
+
+    set layers [lib::read_mag $name.mag]
+    foreach layer {mimcapcontact via3 metal4} {
+        if {![dict exists $layers $layer]} {error "$name: no $layer drawn"}
+    }
+    set strip [lib::bbox_of $layers {^via3$}]
+    set bottom ""
+    foreach r [dict get $layers metal4] {
+        if {[lib::overlaps $r $strip]} {set bottom [lib::union $bottom $r]}
+    }
+    set geom($name) [dict create \
+        kind   mim \
+        solid  [lib::bbox_of $layers {^(?!checkpaint$)}] \
+        top    [lib::bbox_of $layers {^mimcapcontact$}] \
+        bottom $bottom]
+    return $name
+}
+
 # Finger width and fingers of one unit when an instance is split in count
 proc lib::unit_size {name count} {
     set w  [lib::param $name w]
@@ -320,6 +358,7 @@ proc lib::start {top netlist subckt} {
     set ::lib::rows {}
     set ::lib::columns {}
     set ::lib::features {}
+    set ::lib::wells {}
     snap internal
     drc off
 }
@@ -335,6 +374,28 @@ proc lib::res_row {name instance} {
     variable row
     lappend ::lib::rows $name
     set row($name) [dict create kind res instance $instance]
+}
+
+# p-tap band across the ring, for rows far from its sides
+proc lib::tap_row {name} {
+    variable row
+    lappend ::lib::rows $name
+    set row($name) [dict create kind tap]
+}
+
+# Rows in an isolated p-well of a deep n-well, p-taps on net; wells
+# declared for adjacent rows share one deep n-well
+proc lib::iso_well {rows net} {
+    lappend ::lib::wells [dict create rows $rows net $net]
+}
+
+proc lib::well_of {name} {
+    set index 0
+    foreach well $::lib::wells {
+        if {$name in [dict get $well rows]} {return $index}
+        incr index
+    }
+    return -1
 }
 
 proc lib::unit_counts {} {
@@ -475,11 +536,26 @@ proc lib::build {pnet nnet {ring 1}} {
     set ::lib::nnet $nnet
     set ::lib::with_ring $ring
     set counts [lib::unit_counts]
+    foreach well $::lib::wells {
+        set places {}
+        foreach name [dict get $well rows] {
+            if {$name ni $::lib::rows} {error "isolated well row $name is not a row"}
+            lappend places [lsearch -exact $::lib::rows $name]
+        }
+        set places [lsort -integer $places]
+        if {[lindex $places end] - [lindex $places 0] != [llength $places] - 1} {
+            error "isolated well rows [dict get $well rows] are not adjacent"
+        }
+    }
     foreach name $::lib::rows {
-        if {[dict get $row($name) kind] eq "mos"} {
-            lib::layout_mos_row $name $counts
-        } else {
-            lib::layout_res_row $name
+        switch -- [dict get $row($name) kind] {
+            mos {lib::layout_mos_row $name $counts}
+            res {lib::layout_res_row $name}
+            tap {
+                dict set row($name) units {}
+                dict set row($name) solid [list 0 0 0 [lib::iu $::lib::tap_w]]
+                dict set row($name) pfet 0
+            }
         }
     }
 
@@ -496,6 +572,16 @@ proc lib::build {pnet nnet {ring 1}} {
             set gap $::lib::row_gap
             if {[dict get $row($name) kind] eq "res" || [dict get $row($previous) kind] eq "res"} {
                 set gap $::lib::res_gap
+            }
+            set here [lib::well_of $name]
+            set before [lib::well_of $previous]
+            if {$here != $before} {
+                if {$here >= 0 && $before >= 0} {
+                    set wall $::lib::iso_bar
+                } else {
+                    set wall [expr {$::lib::dnwell_in + $::lib::dnwell_out}]
+                }
+                set gap [expr {max($gap, 2 * $::lib::iso_gap + $wall)}]
             }
             set y [expr {$y + [lib::iu $gap]}]
         }
@@ -604,6 +690,64 @@ proc lib::tap_ring {x0 y0 x1 y1 kind sides} {
     return $bands
 }
 
+# Isolated p-wells: p-tap columns beside their rows, an n-well ring
+# with an n-tap ring over the deep n-well edge, n-well bars between
+# wells; returns the outer n-well box
+proc lib::draw_wells {} {
+    variable row
+    set gap  [lib::iu $::lib::tap_gap]
+    set w    [lib::iu $::lib::tap_w]
+    set edge [lib::iu $::lib::iso_gap]
+    set groups {}
+    set last -1
+    foreach name $::lib::rows {
+        set index [lib::well_of $name]
+        if {$index >= 0 && $index != $last} {
+            if {$last >= 0} {
+                lset groups end [concat [lindex $groups end] $index]
+            } else {
+                lappend groups [list $index]
+            }
+        }
+        set last $index
+    }
+
+    # wells first: tap diffusion painted over n-well turns n-type
+    set outer ""
+    foreach group $groups {
+        set holes {}
+        set span ""
+        foreach index $group {
+            set well [lindex $::lib::wells $index]
+            set box ""
+            foreach name [dict get $well rows] {set box [lib::union $box [dict get $row($name) solid]]}
+            lassign $box x0 y0 x1 y1
+            set taps [list [expr {$x0 - $gap - $w}] $y0 [expr {$x1 + $gap + $w}] $y1]
+            lappend holes [list $index $taps [lib::grow $taps $edge]]
+            set span [lib::union $span [lib::grow $taps $edge]]
+        }
+        set deep [lib::grow $span [lib::iu $::lib::dnwell_in]]
+        set nwell [lib::grow $deep [lib::iu $::lib::dnwell_out]]
+        lib::rect dnwell {*}$deep
+        lib::rect nwell {*}$nwell
+        foreach hole $holes {
+            box values {*}[lindex $hole 2]
+            erase nwell
+        }
+        foreach hole $holes {
+            lassign $hole index taps
+            set net [dict get [lindex $::lib::wells $index] net]
+            dict for {side band} [lib::tap_ring {*}$taps p {e w}] {
+                lappend ::lib::features [dict create net $net layer m1 rect $band kind iso side $side well $index]
+            }
+        }
+        set bands [lib::tap_ring {*}[lib::grow $span [expr {[lib::iu 0.25] + $w}]] n {n s e w}]
+        lappend ::lib::features [dict create net $::lib::nnet layer m1 rect [dict get $bands n] kind wellring side n]
+        set outer [lib::union $outer $nwell]
+    }
+    return $outer
+}
+
 # Closed p-tap guard ring (tap, licon, li, met1) round an inner box
 proc lib::guard_ring {x0 y0 x1 y1 net} {
     set w [lib::iu $::lib::tap_w]
@@ -637,6 +781,10 @@ proc lib::draw_taps {} {
     }
     set inner ""
     if {$nbox ne ""} {set inner [lib::grow $nbox $gap]}
+    set deep [lib::draw_wells]
+    if {$deep ne ""} {
+        set inner [lib::union $inner [lib::grow $deep [lib::iu $::lib::psd_well_gap]]]
+    }
     if {$pbox ne ""} {
         lassign $pbox px0 py0 px1 py1
         lassign $wellbox wx0 wy0 wx1 wy1
@@ -656,7 +804,18 @@ proc lib::draw_taps {} {
         lassign $inner x0 y0 x1 y1
         set ::lib::ring [lib::guard_ring $x0 $y0 $x1 $y1 $::lib::pnet]
         dict for {side band} $::lib::ring {set ::lib::outline [lib::union $::lib::outline $band]}
+        set wx0 [lindex [dict get $::lib::ring w] 0]
+        set ex1 [lindex [dict get $::lib::ring e] 2]
+        foreach name $::lib::rows {
+            if {[dict get $row($name) kind] ne "tap"} continue
+            lassign [dict get $row($name) solid] a ty0 b ty1
+            set bands [lib::tap_ring $wx0 $ty0 $ex1 $ty1 p {n}]
+            lappend ::lib::features [dict create net $::lib::pnet layer m1 rect [dict get $bands n] kind strip]
+        }
         return
+    }
+    foreach name $::lib::rows {
+        if {[dict get $row($name) kind] eq "tap"} {error "tap row $name needs the closed ring"}
     }
 
     # p-tap columns beside the n-type rows
@@ -713,9 +872,20 @@ proc lib::column {net x_um} {
     lappend ::lib::columns [list $net [lib::iu $x_um]]
 }
 
-# Rail sides a row ties to: p-tap ring, p-tap or n-tap columns
+# Rail sides a row ties to: p-tap ring, p-tap or n-tap columns,
+# or its isolated well's p-taps
 proc lib::rail_sides {name} {
     variable row
+    set index [lib::well_of $name]
+    if {$index >= 0} {
+        set sides {}
+        foreach f $::lib::features {
+            if {[dict get $f kind] eq "iso" && [dict get $f well] == $index} {
+                lappend sides [dict get $f side] [dict get $f rect]
+            }
+        }
+        return $sides
+    }
     if {[dict get $row($name) pfet]} {
         set kind ntap
     } else {
@@ -745,7 +915,10 @@ proc lib::route_rows {} {
     foreach name $::lib::rows {
         set units [dict get $row($name) units]
         set rail [expr {[dict get $row($name) pfet] ? $::lib::nnet : $::lib::pnet}]
+        set index [lib::well_of $name]
+        if {$index >= 0} {set rail [dict get [lindex $::lib::wells $index] net]}
 
+        if {[dict get $row($name) kind] eq "tap"} continue
         if {[dict get $row($name) kind] eq "res"} {
             foreach t [dict get [lindex $units 0] terms] {
                 lassign $t net r
@@ -879,7 +1052,7 @@ proc lib::route_columns {} {
         set ys {}
         set updated {}
         foreach f $::lib::features {
-            if {[dict get $f net] ne $net || [dict get $f kind] in {ring ntap ptap}} {
+            if {[dict get $f net] ne $net || [dict get $f kind] in {ring ntap ptap iso strip}} {
                 lappend updated $f
                 continue
             }
@@ -889,6 +1062,15 @@ proc lib::route_columns {} {
                 set fx0 [expr {min($fx0, $x - $v2 - $ext)}]
                 set fx1 [expr {max($fx1, $x + $v2 + $ext)}]
                 dict set f rect [list $fx0 $fy0 $fx1 $fy1]
+            } elseif {[dict get $f layer] eq "m4"} {
+                # met4 from the shape to a via3 on the column
+                set m4 [lib::iu 0.2]
+                lib::via3 $x $yc v
+                lib::rect metal4 [expr {min($fx0, $x - $m4)}] [expr {$yc - $m4}] \
+                                 [expr {max($fx1, $x + $m4)}] [expr {$yc + $m4}]
+                lappend ys $yc
+                lappend updated $f
+                continue
             } else {
                 set inset [expr {$v1 + $ext}]
                 set vx [expr {max($fx0 + $inset, min($fx1 - $inset, $x))}]
@@ -915,12 +1097,16 @@ proc lib::route_columns {} {
 # Pins and output
 # ==============================================================
 
-proc lib::pins {} {
+# rows: net -> row whose shape takes the label, where the first is
+# too small to hold it clear of a via
+proc lib::pins {{rows {}}} {
     set index 1
     foreach net $::lib::ports {
         set best ""
+        set where [expr {[dict exists $rows $net] ? [dict get $rows $net] : ""}]
         foreach kind {track strap term ntap ptap ring} {
             foreach f $::lib::features {
+                if {$where ne "" && (![dict exists $f row] || [dict get $f row] ne $where)} continue
                 if {[dict get $f net] eq $net && [dict get $f kind] eq $kind} {
                     set best $f
                     break
