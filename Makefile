@@ -3,7 +3,7 @@
 # ==============================================================
 PYTHON_EXE ?= python3
 MAGIC      = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS      = kag_ota kag_eota
+CELLS      = kag_ota kag_eota kag_ddcc
 SCHEMATICS = kag_ota kag_eota kag_ddcc
 
 all: tables sizing netlists layouts signoff
@@ -53,9 +53,10 @@ build/layout/%.mag: layout/%.tcl layout/lib.tcl netlist/%.spice
 
 build/layout/kag_eota.mag: build/layout/kag_ota.mag
 
-# guard ring of kag_eota, on the GDS written with its .mag
-check-ring: build/layout/kag_eota.mag
+# guard rings of kag_eota and kag_ddcc, on the GDS written with each .mag
+check-ring: build/layout/kag_eota.mag build/layout/kag_ddcc.mag
 	$(PYTHON_EXE) checks/guard_ring.py build/layout/kag_eota.gds kag_eota
+	$(PYTHON_EXE) checks/guard_ring.py build/layout/kag_ddcc.gds kag_ddcc
 
 # sign-off
 signoff: layouts rebuilt-views
