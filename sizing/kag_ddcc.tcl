@@ -52,8 +52,8 @@ set sizes {
     MNC3 {W 1   L 0.5  nf 1}
     MI1  {W 1   L 0.35 nf 1}
     MI2  {W 1   L 0.15 nf 1}
-    CC   {W 13  L 13}
-    CF   {W 18  L 18}
+    CC   {W 15  L 15}
+    CF   {W 23  L 23}
     RC   {L 6}
     RB   {L 36}
 }

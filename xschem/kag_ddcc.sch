@@ -486,7 +486,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 200 -50 0 1 {name=l85 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 200 50 0 1 {name=l86 sig_type=std_logic lab=CZ}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CC model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CC model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 -50 0 1 {name=l87 sig_type=std_logic lab=CZ}
 C {lab_pin.sym} 420 50 0 1 {name=l88 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 380 0 0 0 {name=l89 sig_type=std_logic lab=VSS}
@@ -523,7 +523,7 @@ spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 150 0 1 {name=l108 sig_type=std_logic lab=V3}
 C {lab_pin.sym} 200 250 0 1 {name=l109 sig_type=std_logic lab=D1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CF model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CF model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {iopin.sym} -100 -640 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -100 -600 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -100 -560 0 0 {name=p3 lab=V1}

@@ -69,13 +69,28 @@ The tails carry 6·IB (72 µA in DDCC1, 120 µA in DDCC2), the sink 20·IB.
 | attempt | change | result on the schematic |
 |---|---|---|
 | 1 | self-cascoded tails (top and bottom on one gate), mirror L = 1 µm, MP5 W = 80 µm at L = 0.35 µm | MP5 ran at a third of the mirror's current density, so the mirror output sat 0.4 V above its diode at ff 125 °C with MP2 in triode; path errors 1.2 to 6.8%, DDCC1 phase margin 15 to 49° |
-| 2 | one current density in mirror and MP5; true cascodes biased through RB; wider, longer pairs; CC 13 µm, RC 6 µm; CF lead | θ met at tt and ss, phase margin of DDCC2 met; path errors, Cx and headroom missed (below) |
+| 2 | one current density in mirror and MP5; true cascodes biased through RB; wider, longer pairs; CF lead; CC, RC and CF set on the extracted cell (table below) | θ met at tt and ss, phase margin of DDCC2 met; path errors, Cx and headroom missed (below) |
+
+The compensation was set on the extracted netlist of the first layout, with
+only the two MIM capacitors and RC changed in it, by `signoff sim` on the
+rows of `signoff/ddcc.toml` (2026-12-22). Phase margin is stability, so it
+was taken first; the lead's zero then lifts DDCC2's gain at 50 MHz.
+
+| CC (µm) | RC (µm) | CF (µm) | θ tt / ss −40 / ff 125 / ss 125 (°) | PM DDCC2 least (°) | PM DDCC1 least (°) | DDCC2 gain error tt (%) | share tt / ss / ff (dB) |
+|---|---|---|---|---|---|---|---|
+| 13 | 6 | 18 | 2.26 / 0.85 / 5.09 / 3.29 | 59.3 | 49.7 | +1.88 | 1.87 / 2.49 / 1.97 |
+| 14 | 8 | 19.5 | 2.11 / 0.14 / 5.57 / 2.73 | 67.9 | 48.1 | +0.40 | 1.95 / 2.55 / 2.00 |
+| 14.5 | 5 | 21 | 2.87 / 1.66 / 6.50 / 5.52 | 60.5 | 58.0 | +4.41 | 1.97 / 2.61 / 2.76 |
+| 15 | 6 | 15 | 6.23 / 5.79 / 9.91 / 8.50 | 66.9 | 53.2 | −1.80 | 2.02 / 2.62 / 2.35 |
+| 15 | 6 | 18 | 4.71 / 3.67 / 8.48 / 6.75 | 66.0 | 57.8 | +0.00 | 2.01 / 2.64 / 2.25 |
+| 15 | 6 | 21 | 3.24 / 1.80 / 7.20 / 5.53 | 65.8 | 61.8 | +2.58 | 2.00 / 2.63 / 2.42 |
+| **15** | **6** | **23** | 2.38 / 0.83 / 6.54 / 5.12 | 66.0 | 64.1 | +4.73 | 1.99 / 2.74 / 2.89 |
 
 ## 4. Figures
 
 The figures below are the output of `tclsh sizing/kag_ddcc.tcl --report
-build/sizing/kag_ddcc.md`, run on 2026-12-22 on the schematic netlist of
-commit 9259aa5 with the kit's combined models (run by `make sizing` in
+build/sizing/kag_ddcc.md`, run on 2026-12-22 on the schematic netlist
+with the sizes of section 2 and the kit's combined models (run by `make sizing` in
 CI). The first table is the tool's headroom budget from the corner tables:
 each stack's VDS − VDSAT less the 50 mV bar per device, at the lowest or
 highest gate and output of its swing (IN ± 125 mV, X0 ± 235 mV, DDCC2's
@@ -134,22 +149,22 @@ margin_shorts = 21
 
 | figure | tt 27 C 1.60 V | ss -40 C 1.52 V | ff 125 C 1.52 V | ff 125 C 1.68 V |
 |---|---|---|---|---|
-| theta_deg | 2.572 met | 0.892 met | 5.296 missed | 5.803 missed |
-| gain_err_ddcc2_pct | 0.997 missed | 2.454 missed | 1.888 missed | 1.382 missed |
-| gain_err_v2_pct | 3.236 missed | 5.234 missed | 3.701 missed | 2.306 missed |
-| gain_err_v3_pct | 13.397 missed | 13.098 missed | 16.874 missed | 15.292 missed |
-| gain_err_ddcc2_1mhz_pct | -0.490 met | -0.027 met | -0.923 missed | -1.075 missed |
-| gain_err_v1_1mhz_pct | -1.478 | -0.962 | -3.018 | -3.031 |
-| gain_err_v2_1mhz_pct | 0.495 met | 1.957 missed | 0.729 missed | 0.689 missed |
-| gain_err_v3_1mhz_pct | 0.557 missed | 2.009 missed | 0.826 missed | 0.774 missed |
-| pm_ddcc2_deg | 75.717 met | 71.823 met | 72.643 met | 75.934 met |
-| pm_ddcc1_deg | 60.730 met | 54.055 missed | 64.637 met | 70.735 met |
-| ugf_ddcc2_mhz | 228.681 | 215.019 | 157.333 | 165.714 |
-| ugf_ddcc1_mhz | 170.761 | 202.122 | 119.117 | 120.716 |
-| lag_ddcc1_deg | 10.907 | 6.560 | 16.594 | 19.248 |
-| lag_hand_deg | 16.320 | 13.895 | 22.770 | 22.499 |
-| lag_ratio | 0.668 | 0.472 | 0.729 | 0.856 |
-| cx_v2_ff | 60.108 missed | 60.420 missed | 59.900 missed | 60.870 missed |
+| theta_deg | 2.758 met | 0.443 met | 6.782 missed | 7.318 missed |
+| gain_err_ddcc2_pct | 3.482 missed | 6.283 missed | 4.720 missed | 3.735 missed |
+| gain_err_v2_pct | 3.769 missed | 5.738 missed | 3.985 missed | 2.605 missed |
+| gain_err_v3_pct | 25.870 missed | 23.765 missed | 30.663 missed | 28.988 missed |
+| gain_err_ddcc2_1mhz_pct | -0.500 missed | -0.032 met | -0.933 missed | -1.084 missed |
+| gain_err_v1_1mhz_pct | -1.490 | -0.980 | -3.030 | -3.037 |
+| gain_err_v2_1mhz_pct | 0.500 missed | 1.966 missed | 0.735 missed | 0.691 missed |
+| gain_err_v3_1mhz_pct | 0.570 missed | 2.023 missed | 0.842 missed | 0.786 missed |
+| pm_ddcc2_deg | 83.214 met | 78.990 met | 79.076 met | 82.328 met |
+| pm_ddcc1_deg | 73.578 met | 67.362 met | 75.150 met | 80.722 met |
+| ugf_ddcc2_mhz | 186.286 | 172.911 | 127.773 | 134.660 |
+| ugf_ddcc1_mhz | 134.861 | 161.373 | 92.446 | 93.597 |
+| lag_ddcc1_deg | 14.711 | 8.430 | 22.408 | 25.934 |
+| lag_hand_deg | 20.342 | 17.215 | 28.407 | 28.111 |
+| lag_ratio | 0.723 | 0.490 | 0.789 | 0.923 |
+| cx_v2_ff | 61.076 missed | 61.334 missed | 61.203 missed | 61.940 missed |
 | idd_ddcc2_ma | 0.635 met | 0.505 met | 0.633 met | 0.637 met |
 | idd_ddcc1_ma | 0.384 met | 0.383 met | 0.384 met | 0.384 met |
 
@@ -176,11 +191,12 @@ level-shifting followers at the four inputs, or a folded load, are the
 candidates.
 
 CF lowers the mirror pole, which the X and FB paths pass and the V1 path
-does not, so at 50 MHz the X path runs 3 to 7% above the V1 path and the
-V3 path 13 to 17% (CF's own zero). The DDCC2 lag is met at tt and ss but
-reaches 4.7 to 5.8° at ff, 125 °C, where the loop's unity gain falls to
-0.16 GHz. The input capacitance at V2 is 60 fF against the 30 fF budget:
-the 40 µm input devices set it.
+does not, so at 50 MHz the X path runs 2.6 to 5.7% above the V1 path on
+the schematic (4.2 to 7.7% extracted) and the V3 path 24 to 31% (CF's own
+zero). The lead's zero also lifts DDCC2's gain at 50 MHz by 3.5 to 6.3%.
+The DDCC2 lag is met at tt and ss, −40 °C but reaches 6.8 to 7.3° at
+ff, 125 °C, where the loop's unity gain is lowest. The input capacitance at
+V2 is 60 fF (68 fF extracted) against the 30 fF budget: the 40 µm input devices set it.
 
 The benches feed IB at a fixed 12 and 20 µA at every temperature. The
 plan's β-multiplier gives about 1.5 times its 27 °C current at 125 °C,
