@@ -5,18 +5,24 @@
 CI must end within 60 minutes on a 2-core machine, fault runs included. The
 stage times below come from one run of `.ci/run` on a clean clone with an
 empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-22 at
-commit aa9d4bb. Each stage prints its own elapsed time.
+commit 7383787 (kag_ddcc's first layout). Each stage prints its own elapsed
+time.
 
 | stage | content | time (s) |
 |---|---|---|
-| install | apt packages present, tool check, KLayout module check | 5 |
-| test-tool | tcltest of the tool, the device tables built from nothing at 5 corners and 3 temperatures | 174 |
-| test-checks | sizing rerun and schematic compare (45-point range table, margins at 4 crossings), prediction checks at tt and both crossings and on the extracted cell, case runners, guard-ring unit tests | 246 |
-| check-ring | kag_ota and kag_eota layouts, ring check on the GDS | 19 |
-| signoff: drc, lvs, pex, rebuilt | both cells, four rebuilt views | 19 |
-| signoff: spec | eota_ac, eota_r, eota_share, eota_lin at tt and two extremes, extracted | 77 |
-| signoff: faults | nfet table for a pfet, Rconv halved, guard ring deleted | 138 |
-| total | | 661 |
+| install | apt packages present, tool check, KLayout module check | 4 |
+| test-tool | tcltest of the tool, the device tables built from nothing at 5 corners and 3 temperatures | 147 |
+| test-checks | sizing reruns and schematic compare (kag_eota: range table, margins at 4 crossings; kag_ddcc: headroom budget, margins at 2 crossings, ddcc_ac at 4 points, about 60 s), the three layouts, prediction checks, case runners, guard-ring unit tests | 400 |
+| check-ring | ring check on the GDS of kag_eota and kag_ddcc | 73 |
+| signoff: drc, lvs, pex, rebuilt, lock | three cells, six rebuilt views | 48 |
+| signoff: spec | eota_ac, eota_r, eota_share, eota_lin and ddcc_ac (5 points) at their rows' corners, extracted | 277 |
+| signoff: faults | nfet table for a pfet, Rconv halved, guard ring deleted | 184 |
+| total | | 1087 |
+
+Against the run at commit aa9d4bb (661 s, two cells), kag_ddcc added about
+7 minutes: its sizing stage, its layout in the test and fault builds, its
+ring check, and five ddcc_ac runs on the extracted cell (about 40 s each on
+one core with the extracted wiring capacitance).
 
 ## 2. One run of each bench kind
 
@@ -48,11 +54,12 @@ kag_eota's simulation time for the same analysis.
 | step (stretch, 2 steps, 600 ns) | 45 | 45 | 2030 |
 | total | 255 + 45 | | 5730 |
 
-On two cores that is 48 minutes. With the 11 minutes measured above, CI
-would end one minute under the 60-minute limit, which leaves no margin for
-the block benches still to come. Before the tile lands, the wake and step
-decks must run both VC points in one transient, and the fault runs on the tile
-must simulate only the row they name.
+On two cores that is 48 minutes. With the 18 minutes measured above, CI
+would end 6 minutes over the 60-minute limit. Before the tile lands, the
+wake and step decks must run both VC points in one transient, the fault
+runs on the tile must simulate only the row they name, and the block rows
+of kag_eota and kag_ddcc that the tile's rows cover must move out of CI's
+sign-off run.
 
 ## 4. Device tables
 
