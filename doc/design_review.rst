@@ -152,8 +152,10 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
        the 0.2 V level difference of DDCC1 does not move gm; on the shared
        substrate that shorts the pairs' sources to VSS
      - high
-     - an isolated p-well (deep n-well) for each pair in the layout
-     - kag_ddcc layout step; not built (``project:ddcc_pwell``)
+     - an isolated p-well for each pair, both in one deep n-well with an
+       n-well bar between them and p-taps on SA and SB
+     - LVS of kag_ddcc in ``signoff run`` (M1 to M4 with their bodies on SA
+       and SB); the ring check on its GDS
    * - R20
      - DDCC1's pair A sits at VDD/2 − 125 mV and pair B at X0 + 235 mV, and
        DDCC2's pair A follows OUT to VDD/2 ± 250 mV; an nfet_01v8_lvt pair
