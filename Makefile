@@ -33,7 +33,7 @@ check-sizing: sizing
 	    { echo "signoff/eota.toml: R bands do not name the prediction r_lo_ohm = $$lo, r_hi_ohm = $$hi"; exit 1; }
 
 # netlists from schematics
-BENCHES = eota_ac eota_lin ddcc_ac
+BENCHES = eota_ac eota_lin ddcc_ac ddcc_thd
 
 netlists:
 	sh xschem/netlist.sh $(SCHEMATICS)
@@ -82,6 +82,7 @@ test-checks: check-sizing layouts
 	sh tests/ddcc_share/run_tests.sh
 	sh tests/sizing_ddcc/run_tests.sh
 	sh tests/ddcc_ac/run_tests.sh
+	sh tests/ddcc_thd/run_tests.sh
 	sh tests/predict_extracted/run_tests.sh
 	sh tests/listed_miss/run_tests.sh
 	sh tests/r_sweep/run_tests.sh

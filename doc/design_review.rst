@@ -122,7 +122,12 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
      - high
      - shares referred to OUT; EOTA ≤ −36 dB at X
      - ``eota_lin`` rows ``thd_lo`` and ``thd_hi``: −15.4 and −20.7 dB at tt
-       extracted, missed (``kagtune:spec:thd_*``)
+       extracted, missed (``kagtune:spec:thd_lo*``, ``thd_hi*``); ``ddcc_thd``
+       rows at DDCC1's real levels, X at both window ends, and DDCC2 at its
+       output: −10.1 to −16.9 dB at tt and ff 125 °C, missed
+       (``doc/ddcc_linearity.md``); ``tool/kagtune thd`` with its known
+       answers and the ngspice ``fourier`` comparison; the sum at OUT in
+       ``thd_out_lo_db`` and ``thd_out_hi_db`` (finding R22)
    * - R16
      - a gain error between the all-pass paths
      - medium
@@ -184,6 +189,17 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
        at 50 MHz without CF against 2.3 to 5.2% with it, schematic)
      - ddcc_ac rows ``theta*``, ``gain_err_v2*``, ``gain_err_v3*``;
        ``tests/cases/ddcc_share/v3_left_out``
+   * - R22
+     - R15's shares, referred to OUT, do not sum to −30 dB: DDCC2 at −44 dB
+       of its 250 mV reaches OUT whole against 125 mV (−38.0 dB there),
+       DDCC1 adds −40 dB and the EOTA's −36 dB of X adds −36 dB at the low
+       window end (X 125 mV) but −30.5 dB at the high end (X 235 mV): in
+       phase −28.3 dB and −25.6 dB, the latter past the −26 dB row
+     - high
+     - not fixed in this step: the shares go back to review; the tool sums
+       them at each window end and prints the sum
+     - ``tool/kagtune thd_sum`` and its tests; the ``ddcc_thd`` post script
+       prints ``thd_out_lo_db`` and ``thd_out_hi_db``
 
 
 2. Cases of the second review
@@ -207,8 +223,10 @@ the plan as written.
        tile's ac bench is not built (``project:monotone_range``)
    * - 2
      - DDCC1's pairs are unbalanced at DC once X0 differs from VREF
-     - the pairing (V1, OUT) and (V3, V2) is the rule for kag_ddcc, which is not
-       built (``project:ddcc_pairing``); X0 sits at 0.65·VDD in kag_eota
+     - kag_ddcc pairs (V1, FB) and (V3, V2) with FB tied to OUT, and
+       ``ddcc_thd`` runs DDCC1 at its real levels with X at both window
+       ends; its THD rows miss by 24 to 38 dB, from pair A's headroom and
+       the pairs' linear range (findings R20 and R22, ``doc/ddcc_linearity.md``)
    * - 3
      - VC's input current is hidden by an ideal source
      - VC drives only the gate of the V-to-I device in kag_eota; the row on VC

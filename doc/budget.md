@@ -39,6 +39,13 @@ of kag_eota, library load included.
 The library loads in 6.1 s alone and in about 7.5 s with a second run beside
 it, more than the 4.3 s that the plan assumed.
 
+The extracted kag_ddcc was timed in the ddcc_thd bench on 2026-12-22
+(`signoff sim signoff/kagtune.toml ddcc_thd -j 3`, three runs side by side
+on a loaded machine): each run, three extracted kag_ddcc through a 320 ns
+transient with a 78.125 ps largest step, took 137 to 139 s, about 46 s a
+cell. The three ddcc_thd rows' runs add about 3.5 minutes to CI on two
+cores.
+
 ## 3. Projection for the tile
 
 The tile holds kag_eota, two kag_ddcc and kag_bias, about three times the
@@ -54,12 +61,21 @@ kag_eota's simulation time for the same analysis.
 | step (stretch, 2 steps, 600 ns) | 45 | 45 | 2030 |
 | total | 255 + 45 | | 5730 |
 
-On two cores that is 48 minutes. With the 18 minutes measured above, CI
-would end 6 minutes over the 60-minute limit. Before the tile lands, the
-wake and step decks must run both VC points in one transient, the fault
-runs on the tile must simulate only the row they name, and the block rows
-of kag_eota and kag_ddcc that the tile's rows cover must move out of CI's
-sign-off run.
+On two cores that is 48 minutes. With the 18 minutes measured above and
+the ddcc_thd runs, CI would end about 10 minutes over the 60-minute limit.
+
+The extracted kag_ddcc makes the thd row much dearer than that table
+assumed. With 46 s of transient a kag_ddcc, the tile's thd run at one VC
+point takes about 2 × 46 s for its two DDCCs plus kag_eota and kag_bias,
+some 110 s, and 330 s for three VC points: 45 runs are about 15 000
+core-seconds, 125 minutes on two cores for that row alone. Before the tile
+lands, its thd deck must run one VC point per run where the row allows
+(the window end with the widest X), settle in fewer periods, keep the
+largest step at T/64 where the THD agrees with a finer step, and move the
+block rows of kag_eota and kag_ddcc that the tile's rows cover out of CI's
+sign-off run; the wake and step decks must run both VC points in one
+transient, and the fault runs on the tile must simulate only the row they
+name.
 
 ## 4. Device tables
 
