@@ -27,8 +27,8 @@ is signed off. `SIGNOFF OPEN` means that every failing item stands in
 | `make tables`    | the device tables at five corners and three temperatures, `build/tables` |
 | `make sizing`    | `sizing/kag_eota.tcl` and `sizing/kag_ddcc.tcl`: sizes into the schematics, prediction, margins, bench figures |
 | `make netlists`  | xschem netlists of `xschem/*.sch` into `netlist/`                    |
-| `make layouts`   | the Magic layouts of kag_ota and kag_eota under `build/layout`       |
-| `make check-ring`| the p-tap guard-ring check on kag_eota's GDS                         |
+| `make layouts`   | the Magic layouts of kag_ota, kag_eota and kag_ddcc under `build/layout` |
+| `make check-ring`| the p-tap guard-ring check on the GDS of kag_eota and kag_ddcc       |
 
 `sh benches/crossings.sh` runs kag_eota at the crossings of the plan, outside
 CI (`doc/crossings.md`).

@@ -100,7 +100,7 @@ magnitude. The figures printed are listed below.
 | `lag_ratio` | | `lag_ddcc1_deg` / `lag_hand_deg` |
 | `cx_v2_ff` | fF | Im(I)/(2π · 50 MHz) of the current I into V2 through VMX, at 1 V |
 | `idd_ddcc2_ma`, `idd_ddcc1_ma` | mA | supply current of XDUT and XDDCC1 at the operating point, without the IB feed |
-| `ddcc_share_eps_pct` | % | the 50 MHz path error of greatest magnitude, from the post script |
+| `ddcc_share_eps_pct` | % | the greater in magnitude of DDCC2's gain error and the X path error at 50 MHz, from the post script |
 | `ddcc_share_db` | dB | the DDCC's share of the all-pass gain deviation, from the post script |
 
 The loop gain is read as v(OUT)/v(FB), the negative of the return ratio, so
@@ -111,15 +111,42 @@ than 0.1 V from VREF at the operating point, or when a gain at 1 MHz is below
 half of its ideal value (1 for XDUT, 0.5 for each path of XDDCC1). It prints
 `ddcc_ac: output does not follow the inputs` in their place.
 
-The post script `checks/ddcc_share.py` reads `theta_deg`, the three 50 MHz
-path errors and `cx_v2_ff` from the run log. It takes the path error of
-greatest magnitude with its sign and runs `kagtune flatness` with θ, that
+The post script `checks/ddcc_share.py` reads `theta_deg`, DDCC2's gain error
+and the X path error at 50 MHz and `cx_v2_ff` from the run log. The V3 path
+carries XR, which holds no signal, and stays out. It takes the error of
+greater magnitude with its sign and runs `kagtune flatness` with θ, that
 error as a fraction, Cx and the window x = 0.2 to 5. The tool takes θ and
 the error with both signs and keeps the worst. A missing, repeated, garbled
 or non-finite figure exits with 2 and a refusal of the deck with 1, and
 either voids the run. The cases are run by `sh tests/ddcc_share/run_tests.sh`.
+`sh tests/ddcc_ac/run_tests.sh` runs the deck on three stand-ins of the cell
+written in tests/cases/ddcc_ac, with hand figures: one pole at 500 MHz
+(θ = atan 0.1 = 5.711°), the X path 1% high, and a railed output, which the
+deck refuses.
 
-## 5. Run time
+## 5. Linearity bench of kag_ddcc
+
+ddcc_thd drives IN with 250 mV p-p at 50 MHz around VREF and runs three
+instances, each fed from VDD through IB as in ddcc_ac. X is an ideal source
+that plays X = X0 + IN − OUT of the all-pass at each window end.
+
+| instance | use | V2 | load on OUT | record |
+|---|---|---|---|---|
+| XDUT | DDCC2 (V1 = V3 = IN) | VR | 1 pF in series with 900 Ω to VR | thd_ddcc2.txt |
+| XD1L | DDCC1 | X0 + 125 mV peak at +60° (60° of shift) | 0.5 pF ∥ 10 kΩ to VR | thd_ddcc1_lo.txt |
+| XD1H | DDCC1 | X0 + 235 mV peak at +20° (140° of shift) | 0.5 pF ∥ 10 kΩ to VR | thd_ddcc1_hi.txt |
+
+The transient runs 16 periods with a largest step of T/256; `linearize`
+writes the last 8 at 64 points a period. The post script
+`checks/ddcc_thd.sh` runs `tool/kagtune thd` on each record and prints
+`thd_ddcc2_db`, `thd_ddcc1_lo_db` and `thd_ddcc1_hi_db`, then the in-phase
+sums at OUT, `thd_out_lo_db` and `thd_out_hi_db`, with DDCC2 referred by 2
+and the EOTA at its −36 dB budget referred by X's swing over OUT's (1 and
+1.88). A record that the tool refuses (missing, not coherent, dead, clipped)
+prints no figure, so its rows fail as not measured, and its refusal goes to
+stderr. The cases are run by `sh tests/ddcc_thd/run_tests.sh`.
+
+## 6. Run time
 
 The wall time of one run of each deck is given below, for ngspice alone with
 one thread on the schematic.
@@ -129,6 +156,8 @@ one thread on the schematic.
 | eota_ac | 3.2 s | 3.0 s | 3.6 s |
 | eota_lin | 7.3 s | 6.5 s | 7.8 s |
 | ddcc_ac | 1.2 s | 1.6 s | 0.8 s |
+| ddcc_thd | 10.2 s | | |
 
-These include the model load. Repeated runs on a shared machine differed by up
+These include the model load. On the extracted cell, `signoff sim` takes
+137 to 139 s a ddcc_thd run with three runs side by side. Repeated runs on a shared machine differed by up
 to 1 s, and `signoff sim` adds about 1 s a run.
