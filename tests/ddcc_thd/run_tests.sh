@@ -12,8 +12,7 @@
 root=$(cd "$(dirname "$0")/../.." && pwd)
 records="$root/tests/cases/thd"
 script="$root/checks/ddcc_thd.sh"
-passed=0
-failed=0
+. "$root/tests/lib/cases.sh"
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 
@@ -26,7 +25,8 @@ folder() {
     echo "$dir"
 }
 
-# check NAME CODE TEXT... : exit code and lines of the last run
+# check NAME CODE TEXT... : exit code and lines of the last run, in place of
+# the check of tests/lib/cases.sh
 check() {
     name=$1; code=$2; shift 2
     problems=""
@@ -34,13 +34,8 @@ check() {
     for text in "$@"; do
         printf '%s\n' "$output" | grep -qF -- "$text" || problems="$problems missing '$text';"
     done
-    if [ -z "$problems" ]; then
-        passed=$((passed + 1))
-        echo "ok    $name"
-    else
-        failed=$((failed + 1))
-        echo "FAIL  $name: $problems output: $output"
-    fi
+    [ -z "$problems" ] || problems=" $problems output: $output"
+    tally "$name" "$problems"
 }
 
 # ------------------------------------------------------------------------------
