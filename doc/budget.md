@@ -5,24 +5,25 @@
 CI must end within 60 minutes on a 2-core machine, fault runs included. The
 stage times below come from one run of `.ci/run` on a clean clone with an
 empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-22 at
-commit 7383787 (kag_ddcc's first layout). Each stage prints its own elapsed
-time.
+commit c199fc4 (kag_ddcc laid out, with its ddcc_ac and ddcc_thd rows). The
+machine ran other jobs on its other cores at the same time. Each stage
+prints its own elapsed time.
 
 | stage | content | time (s) |
 |---|---|---|
-| install | apt packages present, tool check, KLayout module check | 4 |
-| test-tool | tcltest of the tool, the device tables built from nothing at 5 corners and 3 temperatures | 147 |
-| test-checks | sizing reruns and schematic compare (kag_eota: range table, margins at 4 crossings; kag_ddcc: headroom budget, margins at 2 crossings, ddcc_ac at 4 points, about 60 s), the three layouts, prediction checks, case runners, guard-ring unit tests | 400 |
-| check-ring | ring check on the GDS of kag_eota and kag_ddcc | 73 |
-| signoff: drc, lvs, pex, rebuilt, lock | three cells, six rebuilt views | 48 |
-| signoff: spec | eota_ac, eota_r, eota_share, eota_lin and ddcc_ac (5 points) at their rows' corners, extracted | 277 |
-| signoff: faults | nfet table for a pfet, Rconv halved, guard ring deleted | 184 |
-| total | | 1087 |
+| install | apt packages present, tool check, KLayout module check | 5 |
+| test-tool | tcltest of the tool (THD included), the device tables built from nothing at 5 corners and 3 temperatures | 167 |
+| test-checks | sizing reruns and schematic compare (kag_eota: range table, margins at 4 crossings; kag_ddcc: headroom budget, margins at 2 crossings, ddcc_ac at 4 points, about 60 s), the three layouts, prediction checks, case runners, guard-ring unit tests | 362 |
+| check-ring | ring check on the GDS of kag_eota and kag_ddcc | 38 |
+| signoff: drc, lvs, pex, rebuilt, lock | three cells, seven rebuilt views | 38 |
+| signoff: spec | eota_ac, eota_r, eota_share, eota_lin, ddcc_ac (5 points) and ddcc_thd (3 points) at their rows' corners, extracted | 399 |
+| signoff: faults | nfet table for a pfet, Rconv halved, the two guard rings opened, THD bins shifted | 224 |
+| total | | 1196 |
 
 Against the run at commit aa9d4bb (661 s, two cells), kag_ddcc added about
-7 minutes: its sizing stage, its layout in the test and fault builds, its
-ring check, and five ddcc_ac runs on the extracted cell (about 40 s each on
-one core with the extracted wiring capacitance).
+9 minutes: its sizing stage, its layout in the test and fault builds, its
+ring check and fault, five ddcc_ac runs on the extracted cell (about 40 s
+each on one core) and three ddcc_thd runs (about 140 s each).
 
 ## 2. One run of each bench kind
 
@@ -44,7 +45,7 @@ The extracted kag_ddcc was timed in the ddcc_thd bench on 2026-12-22
 on a loaded machine): each run, three extracted kag_ddcc through a 320 ns
 transient with a 78.125 ps largest step, took 137 to 139 s, about 46 s a
 cell. The three ddcc_thd rows' runs add about 3.5 minutes to CI on two
-cores.
+cores (measured in the CI run above with the rest of the spec stage).
 
 ## 3. Projection for the tile
 
@@ -61,8 +62,8 @@ kag_eota's simulation time for the same analysis.
 | step (stretch, 2 steps, 600 ns) | 45 | 45 | 2030 |
 | total | 255 + 45 | | 5730 |
 
-On two cores that is 48 minutes. With the 18 minutes measured above and
-the ddcc_thd runs, CI would end about 10 minutes over the 60-minute limit.
+On two cores that is 48 minutes. With the 20 minutes measured above, CI
+would end about 8 minutes over the 60-minute limit.
 
 The extracted kag_ddcc makes the thd row much dearer than that table
 assumed. With 46 s of transient a kag_ddcc, the tile's thd run at one VC
