@@ -6,6 +6,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tool lib]
 package require kagtune
+source [file join $root sizing kag_eota_headroom.tcl]
 
 set options [dict create --out [file join $root build sizing] --schematics 1 --margins 1]
 foreach {flag value} $argv {
@@ -29,6 +30,7 @@ set vc_lo     0.60
 set vc_hi     0.90
 set vc_points 11
 set vdd       1.6
+set swing     0.216
 lassign [::kagtune::arctan_r $span] r_lo_target r_hi_target
 
 # --------------------------------------------------------------
@@ -217,6 +219,24 @@ proc geometry {sizes name} {
     return [list [size $sizes $name L] [size $sizes $name W] [size $sizes $name nf]]
 }
 
+# devices of the headroom budget
+foreach {sizes model names} [list \
+        $ota_sizes  $nfet {M1 M2 M3 M4 M9 M10 M11} \
+        $ota_sizes  $pfet {M5 M6 M7 M8} \
+        $eota_sizes $nfet {MV MNB MNBS MNCB MNCS MVS MRS} \
+        $eota_sizes $pfet {MPV MPO MPCB}] {
+    foreach name $names {
+        ::headroom::shape $name $model {*}[geometry $sizes $name]
+    }
+}
+
+# the operating point set by model_setup, as the budget reads it
+proc headroom_point {} {
+    global corner temp vdd xr vcn1 vcn2 rs rd ohms
+    return [dict create corner $corner temp $temp vdd $vdd xr $xr vcn1 $vcn1 vcn2 $vcn2 rs $rs rd $rd \
+        ra [dict get $ohms RA] rb [dict get $ohms RB]]
+}
+
 # Body transconductance from the VSB axis of the tables: the sources of the
 # degenerated pair move with the signal, so gmb adds to the degeneration.
 proc gmb_for {device l w nf vgs vds vsb} {
@@ -228,39 +248,45 @@ proc gmb_for {device l w nf vgs vds vsb} {
     return [expr {($id_low - $id_high) / ($high - $low)}]
 }
 
-# reference current of the V-to-I: VC = VGS(MV) + I*RS, by bisection
-proc reference_current {vc} {
+# reference current of the V-to-I: VC = VGS(MV) + I*RS. The residual
+# ID(MV) - I falls as I rises; it is solved to 1e-17 A, far below any
+# figure printed.
+proc reference_residual {vc current} {
     global eota_sizes rs vdd nfet pfet
     lassign [geometry $eota_sizes MV] l w nf
-    set low 0.0
-    set high [expr {$vc / $rs}]
-    for {set step 0} {$step < 60} {incr step} {
-        set current [expr {($low + $high) / 2}]
-        set source [expr {$current * $rs}]
-        set vsg [vgs_for $pfet {*}[geometry $eota_sizes MPV] $current 0.6 0]
-        set drain [expr {$vdd - $vsg}]
-        set vgs [expr {$vc - $source}]
-        if {$vgs <= 0 || [id_at $nfet $l $w $nf $vgs [expr {$drain - $source}] $source] < $current} {
-            set high $current
-        } else {
-            set low $current
-        }
+    set source [expr {$current * $rs}]
+    set vsg [vgs_for $pfet {*}[geometry $eota_sizes MPV] $current 0.6 0]
+    set drain [expr {$vdd - $vsg}]
+    set vgs [expr {$vc - $source}]
+    if {$vgs <= 0} {
+        return [list [expr {-$current}] $vsg]
     }
-    return [list $current $vsg]
+    return [list [expr {[id_at $nfet $l $w $nf $vgs [expr {$drain - $source}] $source] - $current}] $vsg]
+}
+proc reference_current {vc} {
+    global rs
+    set high [expr {$vc / $rs}]
+    lassign [::headroom::secant "reference current at VC = $vc V" [list reference_residual $vc] \
+        0.0 $high [expr {$high / 2}] 2.0 1e-17 1e-19] current answer
+    return [list $current [lindex $answer 1]]
 }
 
 # one OTA from the tail gate voltage: each tail device sees the source
 # level of its input device, not the diode's VDS, so its current is read
 # at that VDS rather than scaled by the width ratio
+proc ota_residual {vgs_tail input_level source} {
+    global ota_sizes nfet
+    lassign [geometry $ota_sizes M1] l w nf
+    set tail [id_at $nfet {*}[geometry $ota_sizes M9] $vgs_tail $source 0]
+    set vgs [vgs_for $nfet $l $w $nf $tail 0.3 $source]
+    return [list [expr {$input_level - $vgs - $source}] $tail $vgs]
+}
 proc ota_point {vgs_tail input_level} {
     global ota_sizes rd nfet
     lassign [geometry $ota_sizes M1] l w nf
-    set source 0.4
-    for {set step 0} {$step < 30} {incr step} {
-        set tail [id_at $nfet {*}[geometry $ota_sizes M9] $vgs_tail $source 0]
-        set vgs [vgs_for $nfet $l $w $nf $tail 0.3 $source]
-        set source [expr {0.5 * $source + 0.5 * ($input_level - $vgs)}]
-    }
+    lassign [::headroom::secant "input pair source at $input_level V" [list ota_residual $vgs_tail $input_level] \
+        0.0 $input_level 0.4 1.3 1e-13 1e-15] source answer
+    lassign $answer - tail vgs
     set gm [gm_for $nfet $l $w $nf $tail 0.3 $source]
     set gmb [gmb_for $nfet $l $w $nf $vgs 0.3 $source]
     set big_gm [expr {$gm / (1 + ($gm + $gmb) * $rd / 2.0)}]
@@ -279,7 +305,8 @@ proc model_curve {controls} {
         set big_gm [dict get $ota big_gm]
         set r [expr {1.0 / ($rconv * $big_gm * 4 * $big_gm)}]
         set idd [expr {$i_string + $i_divider + 2 * $reference + 5 * 2 * $tail + $tail}]
-        lappend curve [dict create vc $vc reference $reference tail $tail ota $ota r $r idd $idd]
+        lappend curve [dict create vc $vc reference $reference tail $tail ota $ota r $r idd $idd \
+            vsg_pv $vsg_pv vgs_tail $vgs_tail]
     }
     return $curve
 }
@@ -289,6 +316,7 @@ for {set index 0} {$index < $vc_points} {incr index} {
     lappend controls [format %.3f [expr {$vc_lo + ($vc_hi - $vc_lo) * $index / ($vc_points - 1)}]]
 }
 model_setup tt 27 $vdd nom
+set nominal [dict create vdd $vdd rconv $rconv rd $rd xr $xr vcn1 $vcn1 vcn2 $vcn2]
 set points [model_curve $controls]
 set r_hi_predicted [dict get [lindex $points 0] r]
 set r_lo_predicted [dict get [lindex $points end] r]
@@ -359,6 +387,9 @@ set pairing {tt nom ss high ff low sf high fs low}
 set omega [expr {2 * acos(-1) * 50e6}]
 set nominal_cap [dict get [passive_values nom 27] cap]
 set range_rows {}
+set swings [list -$swing $swing]
+set headroom_rows {}
+set headroom_time 0
 foreach process {tt ss ff sf fs} {
     foreach temperature {-40 27 125} {
         foreach supply {1.52 1.6 1.68} {
@@ -372,10 +403,16 @@ foreach process {tt ss ff sf fs} {
             lappend range_rows [list $process $temperature $supply $passives \
                 [dict get [lindex $ends 0] r] [dict get [lindex $ends end] r] $range \
                 [dict get [lindex $ends end] idd]]
+            set start [clock microseconds]
+            foreach row [::headroom::budget [headroom_point] $ends $swings] {
+                lappend headroom_rows [concat $row [list $process $temperature $supply $passives]]
+            }
+            incr headroom_time [expr {[clock microseconds] - $start}]
         }
     }
 }
 set worst_range [lindex [lsort -real -index 6 $range_rows] 0]
+set headroom_least [::headroom::least $headroom_rows]
 set worst_current [lindex [lsort -real -decreasing -index 7 $range_rows] 0]
 
 # --------------------------------------------------------------
@@ -430,7 +467,6 @@ set crossings {
     {sf -40  1.52}
     {fs 125  1.52}
 }
-set swing 0.216
 
 proc device_paths {} {
     set paths {}
@@ -501,21 +537,45 @@ if {[dict get $options --margins]} {
 }
 
 # --------------------------------------------------------------
+# Headroom budget at the crossings
+# --------------------------------------------------------------
+
+# The same budget with nominal passives, as the ngspice runs above have
+# them, for the side-by-side table. The bias model of ss and ff is the
+# one already found for the crossing predictions.
+set crossing_budgets {}
+set start [clock microseconds]
+foreach crossing $crossings {
+    lassign $crossing process temperature supply
+    model_setup $process $temperature $supply nom
+    set key [list $process $temperature $supply nom]
+    if {[dict exists $crossing_curves $key]} {
+        set curve [dict get $crossing_curves $key]
+        set ends [list [lindex $curve 0] [lindex $curve end]]
+    } else {
+        set ends [model_curve [list $vc_lo $vc_hi]]
+    }
+    lappend crossing_budgets $crossing [::headroom::least [::headroom::budget [headroom_point] $ends $swings]]
+}
+incr headroom_time [expr {[clock microseconds] - $start}]
+
+# --------------------------------------------------------------
 # Report
 # --------------------------------------------------------------
 
 set report [open [file join $out kag_eota.md] w]
 puts $report "# kag_eota sizing report\n"
-puts $report "Written by sizing/kag_eota.tcl from the tt, 27 C tables and ngspice runs of netlist/kag_eota.spice.\n"
+puts $report "Written by sizing/kag_eota.tcl from the corner tables and ngspice runs of netlist/kag_eota.spice.\n"
 puts $report "## 1. Window\n"
-puts $report "The arctan law for a typical span of $span degrees gives the targets below; the prediction is at tt, 27 C, $vdd V.\n"
+puts $report "The arctan law for a typical span of $span degrees gives the targets below; the prediction is at tt, 27 C, [dict get $nominal vdd] V.\n"
 puts $report "| quantity | target | predicted |"
 puts $report "|---|---|---|"
 puts $report [format "| R at VC_hi = %.2f V (r_lo) | %.1f ohm | %.1f ohm |" $vc_hi $r_lo_target $r_lo_predicted]
 puts $report [format "| R at VC_lo = %.2f V (r_hi) | %.1f ohm | %.1f ohm |" $vc_lo $r_hi_target $r_hi_predicted]
-puts $report [format "| Rconv | | %.1f ohm |" $rconv]
-puts $report [format "| degeneration RD | | %.1f ohm |" $rd]
-puts $report [format "| XR, VCN1, VCN2 | | %.3f, %.3f, %.3f V |" $xr $vcn1 $vcn2]
+puts $report [format "| Rconv | | %.1f ohm |" [dict get $nominal rconv]]
+puts $report [format "| degeneration RD | | %.1f ohm |" [dict get $nominal rd]]
+puts $report [format "| XR, VCN1, VCN2 | | %.3f, %.3f, %.3f V |" [dict get $nominal xr] [dict get $nominal vcn1] \
+    [dict get $nominal vcn2]]
 puts $report "\n## 2. Tuning curve\n"
 puts $report "Each point is predicted from the V-to-I, the tail mirror and the degenerated input pairs.\n"
 puts $report "| VC (V) | reference (uA) | tail device (uA) | gm input (uS) | Gm (uS) | R (ohm) | IDD (uA) |"
@@ -591,6 +651,106 @@ if {[llength $margin_rows] > 0} {
     }
     puts $report "\n$short entries are short of the 50 mV budget."
 }
+
+# headroom budget
+proc budget_point {row} {
+    lassign $row device margin vds vdsat vc dx y process temperature supply passives
+    set text "$process, $temperature C, $supply V, $passives, VC $vc"
+    if {$dx ne ""} {
+        append text [format ", X0 %+.0f mV" [expr {$dx * 1000}]]
+    }
+    return $text
+}
+proc millivolts {value} {
+    return [format %+.0f [expr {$value * 1000}]]
+}
+set devices [dict keys $headroom_least]
+set short_devices {}
+foreach device $devices {
+    if {[lindex [dict get $headroom_least $device] 1] < 0} {
+        lappend short_devices $device
+    }
+}
+set ys {}
+foreach row $headroom_rows {
+    if {[lindex $row 6] ne ""} {
+        lappend ys [lindex $row 6]
+    }
+}
+set ys [lsort -real $ys]
+set stamp [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+puts $report "\n## 8. Headroom budget from the tables\n"
+puts $report "This section comes from the run of sizing/kag_eota.tcl (make sizing) on $stamp. The margin of each device is VDS - VDSAT - 50 mV, with every level read from the corner tables at the device's own current, finger width and VSB. The currents come from the bias model of sections 2 and 3. Under a swing the pair's current divides as the tables and RD set it, with S1 - S2 equal to RD times the current in RD. X sits at X0 = XR and at X0 +- [expr {round($swing * 1000)}] mV. Y is the open level of RA and RB moved by OTA1's output current through Rconv, and spans [format %.3f [lindex $ys 0]] to [format %.3f [lindex $ys end]] V over the 45 points. VC takes both ends of the window, and the passives are paired to the transistors as in section 3.\n"
+puts $report "M8 shares M7's gate, so the current of M8 and M6 is read at M7's VSG and M8's own VSD instead of being copied from M1, because M7 runs near or in triode. The cascodes and M7 are read at their own VDS, the pair at VDS 0.3 V as in the bias model. MPV and MNB keep the bias model's readings. MPV, MNB and MPCB are diodes, so their VDS is their VGS. Switch drops come from each switch's current at the tables' first VDS line.\n"
+puts $report "### 8.1 Least margin over the 45 points\n"
+puts $report "The least margin of each device and the point where it occurs are listed below.\n"
+puts $report "| device | margin (mV) | VDS (V) | VDSAT (V) | point |"
+puts $report "|---|---|---|---|---|"
+foreach device $devices {
+    set row [dict get $headroom_least $device]
+    puts $report [format "| %s | %s | %.3f | %.3f | %s |" $device [millivolts [lindex $row 1]] [lindex $row 2] \
+        [lindex $row 3] [budget_point $row]]
+}
+set worst [lindex [lsort -real -index 1 [dict values $headroom_least]] 0]
+puts $report "\n[llength $short_devices] of [llength $devices] devices are short of the budget at one point or more. The least margin is [millivolts [lindex $worst 1]] mV, at [lindex $worst 0] at [budget_point $worst]."
+if {[dict size $::headroom::notes] > 0} {
+    puts $report "\nSome reads fall outside the tables' grid and are taken as follows.\n"
+    puts $report "| device | read |"
+    puts $report "|---|---|"
+    dict for {name texts} $::headroom::notes {
+        puts $report "| $name | [join $texts {; }] |"
+    }
+}
+puts $report "\n### 8.2 Table budget against ngspice at the crossings\n"
+set lead "The budget is run again at the four crossings with nominal passives, as the ngspice runs of section 7 have them. Each cell gives the least margin in mV and where it falls (VC, then X about X0 in mV)."
+if {[llength $margin_rows] == 0} {
+    puts $report "$lead The ngspice runs were left out of this run (--margins 0), so only the table figures are given.\n"
+} else {
+    puts $report "$lead The ngspice figure is the margin of section 7 less the 50 mV budget. A mark (*) flags a device where the two differ by more than [expr {round($::headroom::tolerance * 1000)}] mV.\n"
+}
+set header "| device |"
+set rule "|---|"
+foreach {crossing least} $crossing_budgets {
+    append header " [join $crossing { }] table |"
+    append rule "---|"
+    if {[llength $margin_rows] > 0} {
+        append header " [join $crossing { }] ngspice |"
+        append rule "---|"
+    }
+}
+puts $report $header
+puts $report $rule
+set apart {}
+set compared 0
+foreach device $devices {
+    set line "| $device |"
+    foreach {crossing least} $crossing_budgets {
+        set row [dict get $least $device]
+        set where [format "%.2f" [lindex $row 4]]
+        if {[lindex $row 5] ne ""} {
+            append where [format " %+.0f" [expr {[lindex $row 5] * 1000}]]
+        }
+        append line " [millivolts [lindex $row 1]] ($where) |"
+        if {[llength $margin_rows] == 0} {
+            continue
+        }
+        set spice [dict get [lindex [lsearch -exact -inline -index 0 $margin_rows $crossing] 1] $device]
+        lassign $spice spice_margin spice_point
+        set spice_margin [expr {$spice_margin - $::headroom::bar}]
+        lassign $spice_point spice_vc spice_dx
+        set mark ""
+        incr compared
+        if {![::headroom::agrees [lindex $row 1] $spice_margin]} {
+            set mark " *"
+            lappend apart "$device at [join $crossing { }]"
+        }
+        append line [format " %s (%s %+.0f)%s |" [millivolts $spice_margin] $spice_vc [expr {$spice_dx * 1000}] $mark]
+    }
+    puts $report $line
+}
+if {[llength $margin_rows] > 0} {
+    puts $report "\n[llength $apart] of $compared pairs differ by more than [expr {round($::headroom::tolerance * 1000)}] mV: [join $apart {, }]."
+}
 close $report
 file copy -force [file join $out kag_eota.md] [file join $root doc sizing_kag_eota.md]
 
@@ -598,4 +758,10 @@ puts [format "worst_range_deg = %.1f" [lindex $worst_range 6]]
 puts [format "leakage_na = %.2f" [expr {$leak_total * 1e9}]]
 puts [format "r_lo_ohm = %.1f" $r_lo_predicted]
 puts [format "r_hi_ohm = %.1f" $r_hi_predicted]
+puts [format "headroom_least_mv = %s (%s at %s)" [millivolts [lindex $worst 1]] [lindex $worst 0] [budget_point $worst]]
+puts "headroom_short_devices = [llength $short_devices] of [llength $devices]"
+if {[llength $margin_rows] > 0} {
+    puts "headroom_apart = [llength $apart] of $compared"
+}
+puts [format "headroom_s = %.1f" [expr {$headroom_time / 1e6}]]
 puts "report: [file join $out kag_eota.md]"
