@@ -1,18 +1,18 @@
 # kag_eota sizing report
 
-Written by sizing/kag_eota.tcl from the tt, 27 C tables and ngspice runs of netlist/kag_eota.spice.
+Written by sizing/kag_eota.tcl from the corner tables and ngspice runs of netlist/kag_eota.spice.
 
 ## 1. Window
 
-The arctan law for a typical span of 80 degrees gives the targets below; the prediction is at tt, 27 C, 1.68 V.
+The arctan law for a typical span of 80 degrees gives the targets below; the prediction is at tt, 27 C, 1.6 V.
 
 | quantity | target | predicted |
 |---|---|---|
 | R at VC_hi = 0.90 V (r_lo) | 1484.3 ohm | 786.5 ohm |
 | R at VC_lo = 0.60 V (r_hi) | 6826.2 ohm | 5716.9 ohm |
-| Rconv | | 3022.3 ohm |
-| degeneration RD | | 1741.7 ohm |
-| XR, VCN1, VCN2 | | 1.086, 1.507, 1.383 V |
+| Rconv | | 3347.9 ohm |
+| degeneration RD | | 1938.6 ohm |
+| XR, VCN1, VCN2 | | 1.034, 1.435, 1.317 V |
 
 ## 2. Tuning curve
 
@@ -171,3 +171,91 @@ The least VDS - VDSAT of each saturated device over VC_lo and VC_hi and X at X0 
 | xdut.xmpcb | +514 mV at 0.60 -0.216 | +8 mV at 0.60 -0.216 (short) | +588 mV at 0.60 -0.216 | -62 mV at 0.60 -0.216 (short) |
 
 55 entries are short of the 50 mV budget.
+
+## 8. Headroom budget from the tables
+
+This section comes from the run of sizing/kag_eota.tcl (make sizing) on 2026-12-22 23:43 UTC. The margin of each device is VDS - VDSAT - 50 mV, with every level read from the corner tables at the device's own current, finger width and VSB. The currents come from the bias model of sections 2 and 3. Under a swing the pair's current divides as the tables and RD set it, with S1 - S2 equal to RD times the current in RD. X sits at X0 = XR and at X0 +- 216 mV. Y is the open level of RA and RB moved by OTA1's output current through Rconv, and spans 0.753 to 1.275 V over the 45 points. VC takes both ends of the window, and the passives are paired to the transistors as in section 3.
+
+M8 shares M7's gate, so the current of M8 and M6 is read at M7's VSG and M8's own VSD instead of being copied from M1, because M7 runs near or in triode. The cascodes and M7 are read at their own VDS, the pair at VDS 0.3 V as in the bias model. MPV and MNB keep the bias model's readings. MPV, MNB and MPCB are diodes, so their VDS is their VGS. Switch drops come from each switch's current at the tables' first VDS line.
+
+### 8.1 Least margin over the 45 points
+
+The least margin of each device and the point where it occurs are listed below.
+
+| device | margin (mV) | VDS (V) | VDSAT (V) | point |
+|---|---|---|---|---|
+| xdut.xmpv | +48 | 0.334 | 0.236 | fs, 125 C, 1.52 V, low, VC 0.600 |
+| xdut.xmnb | +324 | 0.544 | 0.170 | sf, 125 C, 1.52 V, high, VC 0.600 |
+| xdut.xmpcb | -100 | 0.288 | 0.338 | fs, 125 C, 1.52 V, low, VC 0.600 |
+| xdut.xmv | +87 | 0.315 | 0.179 | sf, -40 C, 1.52 V, high, VC 0.900 |
+| xdut.xmpo | +248 | 0.754 | 0.456 | fs, 125 C, 1.52 V, low, VC 0.900 |
+| xdut.xmncb | +407 | 0.623 | 0.166 | sf, -40 C, 1.52 V, high, VC 0.900 |
+| xdut.xo1.xm1 | -117 | 0.143 | 0.211 | sf, 125 C, 1.52 V, high, VC 0.900, X0 +216 mV |
+| xdut.xo1.xm2 | +46 | 0.305 | 0.209 | sf, 125 C, 1.52 V, high, VC 0.900, X0 -216 mV |
+| xdut.xo1.xm3 | -136 | 0.080 | 0.167 | sf, -40 C, 1.52 V, high, VC 0.900, X0 +216 mV |
+| xdut.xo1.xm4 | -156 | 0.145 | 0.251 | sf, 125 C, 1.68 V, high, VC 0.900, X0 -216 mV |
+| xdut.xo1.xm5 | -457 | 0.016 | 0.423 | fs, 125 C, 1.68 V, low, VC 0.900, X0 -216 mV |
+| xdut.xo1.xm6 | -177 | 0.218 | 0.346 | ff, 125 C, 1.52 V, low, VC 0.900, X0 +216 mV |
+| xdut.xo1.xm7 | -295 | 0.165 | 0.410 | fs, 125 C, 1.68 V, low, VC 0.900, X0 +216 mV |
+| xdut.xo1.xm8 | -300 | 0.155 | 0.406 | fs, 125 C, 1.52 V, low, VC 0.900, X0 +216 mV |
+| xdut.xo1.xm9 | -133 | 0.196 | 0.279 | fs, 125 C, 1.52 V, low, VC 0.900, X0 -216 mV |
+| xdut.xo1.xm10 | -88 | 0.241 | 0.279 | fs, 125 C, 1.52 V, low, VC 0.900, X0 -216 mV |
+| xdut.xo2.xm1 | -17 | 0.241 | 0.208 | sf, 125 C, 1.52 V, high, VC 0.900, X0 -216 mV |
+| xdut.xo2.xm2 | -162 | 0.093 | 0.205 | sf, 125 C, 1.52 V, high, VC 0.900, X0 +216 mV |
+| xdut.xo2.xm3 | -50 | 0.141 | 0.141 | sf, -40 C, 1.52 V, high, VC 0.900, X0 -216 mV |
+| xdut.xo2.xm4 | -85 | 0.064 | 0.099 | sf, 125 C, 1.68 V, high, VC 0.600, X0 -216 mV |
+| xdut.xo2.xm5 | -426 | 0.027 | 0.404 | fs, 125 C, 1.68 V, low, VC 0.900, X0 +216 mV |
+| xdut.xo2.xm6 | -240 | 0.093 | 0.283 | fs, 125 C, 1.52 V, low, VC 0.900, X0 +216 mV |
+| xdut.xo2.xm7 | -263 | 0.166 | 0.379 | fs, 125 C, 1.68 V, low, VC 0.900, X0 -216 mV |
+| xdut.xo2.xm8 | -214 | 0.210 | 0.373 | fs, 125 C, 1.52 V, low, VC 0.900, X0 -216 mV |
+| xdut.xo2.xm9 | -73 | 0.255 | 0.279 | fs, 125 C, 1.52 V, low, VC 0.900, X0 -216 mV |
+| xdut.xo2.xm10 | -104 | 0.225 | 0.279 | fs, 125 C, 1.52 V, low, VC 0.900, X0 -216 mV |
+
+20 of 26 devices are short of the budget at one point or more. The least margin is -457 mV, at xdut.xo1.xm5 at fs, 125 C, 1.68 V, low, VC 0.900, X0 -216 mV.
+
+Some reads fall outside the tables' grid and are taken as follows.
+
+| device | read |
+|---|---|
+| M5 | VDS below 50 mV, linear from the tables' first VDS line |
+| M3 | VSB above 0.6 V, extended from the two top VSB lines |
+| M4 | VSB above 0.6 V, extended from the two top VSB lines |
+| M7 | VDS below 50 mV, linear from the tables' first VDS line; current below the tables' at VGS = 0, read at VGS = 0 |
+| M8 | VDS below 50 mV, linear from the tables' first VDS line |
+| M1 | VSB above 0.6 V, extended from the two top VSB lines |
+| M2 | VSB above 0.6 V, extended from the two top VSB lines |
+
+### 8.2 Table budget against ngspice at the crossings
+
+The budget is run again at the four crossings with nominal passives, as the ngspice runs of section 7 have them. Each cell gives the least margin in mV and where it falls (VC, then X about X0 in mV). The ngspice figure is the margin of section 7 less the 50 mV budget. A mark (*) flags a device where the two differ by more than 30 mV.
+
+| device | ss -40 1.52 table | ss -40 1.52 ngspice | ff 125 1.52 table | ff 125 1.52 ngspice | sf -40 1.52 table | sf -40 1.52 ngspice | fs 125 1.52 table | fs 125 1.52 ngspice |
+|---|---|---|---|---|---|---|---|---|
+| xdut.xmpv | +596 (0.60) | +595 (0.60 -216) | +127 (0.60) | +127 (0.60 -216) | +678 (0.60) | +675 (0.60 -216) | +47 (0.60) | +49 (0.60 -216) |
+| xdut.xmnb | +477 (0.60) | +479 (0.60 -216) | +334 (0.60) | +335 (0.60 -216) | +441 (0.60) | +442 (0.60 -216) | +378 (0.60) | +381 (0.60 -216) |
+| xdut.xmpcb | +458 (0.60) | +464 (0.60 -216) | -39 (0.60) | -42 (0.60 -216) | +536 (0.60) | +538 (0.60 -216) | -100 (0.60) | -112 (0.60 -216) |
+| xdut.xmv | +202 (0.90) | +210 (0.90 -216) | +325 (0.90) | +339 (0.90 -216) | +76 (0.90) | +86 (0.90 -216) | +456 (0.90) | +465 (0.90 -216) |
+| xdut.xmpo | +447 (0.90) | +455 (0.90 -216) | +293 (0.90) | +305 (0.90 -216) | +466 (0.90) | +477 (0.90 -216) | +274 (0.90) | +281 (0.90 -216) |
+| xdut.xmncb | +466 (0.90) | +474 (0.90 -216) | +631 (0.90) | +641 (0.90 -216) | +389 (0.90) | +401 (0.90 -216) | +706 (0.90) | +712 (0.90 -216) |
+| xdut.xo1.xm1 | -38 (0.90 +216) | -36 (0.90 +216) | -109 (0.90 +216) | -102 (0.90 +216) | -92 (0.90 +216) | -80 (0.90 +216) | -97 (0.90 +216) | -94 (0.90 +216) |
+| xdut.xo1.xm2 | +162 (0.90 -216) | +163 (0.90 -216) | +62 (0.90 -216) | +67 (0.90 -216) | +145 (0.90 -216) | +152 (0.90 -216) | +85 (0.90 -216) | +86 (0.90 -216) |
+| xdut.xo1.xm3 | -39 (0.90 +216) | -53 (0.90 +216) | +192 (0.90 +216) | +206 (0.90 +216) | -144 (0.90 +216) | -144 (0.90 +216) | +296 (0.90 +216) | +305 (0.90 +216) |
+| xdut.xo1.xm4 | +59 (0.60 +216) | +57 (0.60 +216) | -85 (0.90 -216) | -90 (0.90 -216) | -16 (0.90 -216) | -10 (0.90 -216) | -5 (0.90 -216) | -12 (0.90 -216) |
+| xdut.xo1.xm5 | -18 (0.60 -216) | +9 (0.60 -216) | -395 (0.90 -216) | -372 (0.90 -216) | +65 (0.60 -216) | +94 (0.60 -216) | -445 (0.90 -216) | -426 (0.90 -216) |
+| xdut.xo1.xm6 | +100 (0.90 +216) | +127 (0.90 +216) | -179 (0.90 +216) | -143 (0.90 +216) * | +75 (0.90 +216) | +112 (0.90 +216) * | -177 (0.90 +216) | -141 (0.90 +216) * |
+| xdut.xo1.xm7 | -174 (0.90 +216) | -183 (0.90 +216) | -267 (0.90 +216) | -245 (0.90 +216) | -171 (0.90 +216) | -173 (0.90 +216) | -289 (0.90 +216) | -270 (0.90 +216) |
+| xdut.xo1.xm8 | -192 (0.90 +216) | -200 (0.90 +216) | -285 (0.90 +216) | -252 (0.90 +216) * | -196 (0.90 +216) | -194 (0.90 +216) | -296 (0.90 +216) | -268 (0.90 +216) |
+| xdut.xo1.xm9 | -60 (0.90 -216) | -35 (0.90 -216) | -96 (0.90 -216) | -75 (0.90 -216) | -35 (0.90 -216) | -14 (0.90 -216) | -122 (0.90 -216) | -96 (0.90 -216) |
+| xdut.xo1.xm10 | -8 (0.90 -216) | +13 (0.90 -216) | -41 (0.90 -216) | -23 (0.90 -216) | +26 (0.90 -216) | +43 (0.90 -216) | -73 (0.90 -216) | -51 (0.90 -216) |
+| xdut.xo2.xm1 | +65 (0.90 -216) | +67 (0.90 -216) | -9 (0.90 -216) | -3 (0.90 -216) | +39 (0.90 -216) | +49 (0.90 -216) | +7 (0.90 -216) | +9 (0.90 -216) |
+| xdut.xo2.xm2 | -51 (0.90 +216) | -37 (0.90 +216) | -166 (0.90 +216) | -137 (0.90 +216) | -81 (0.90 +216) | -53 (0.90 +216) | -146 (0.90 +216) | -124 (0.90 +216) |
+| xdut.xo2.xm3 | +66 (0.90 -216) | +64 (0.90 -216) | +312 (0.90 -216) | +328 (0.90 -216) | -56 (0.90 -216) | -53 (0.90 -216) | +428 (0.90 -216) | +442 (0.90 -216) |
+| xdut.xo2.xm4 | +69 (0.60 -216) | +67 (0.60 -216) | -63 (0.60 -216) | -69 (0.60 -216) | +28 (0.60 -216) | +26 (0.60 -216) | -17 (0.60 -216) | -23 (0.60 -216) |
+| xdut.xo2.xm5 | +283 (0.90 +216) | +336 (0.90 +216) * | -367 (0.90 +216) | -304 (0.90 +216) * | +330 (0.90 +216) | +393 (0.90 +216) * | -418 (0.90 +216) | -356 (0.90 +216) * |
+| xdut.xo2.xm6 | +7 (0.90 +216) | +28 (0.90 +216) | -225 (0.90 +216) | -200 (0.90 +216) | +1 (0.90 +216) | +25 (0.90 +216) | -229 (0.90 +216) | -205 (0.90 +216) |
+| xdut.xo2.xm7 | -165 (0.90 -216) | -160 (0.90 -216) | -247 (0.90 -216) | -222 (0.90 -216) | -171 (0.90 -216) | -166 (0.90 -216) | -263 (0.90 -216) | -235 (0.90 -216) |
+| xdut.xo2.xm8 | -168 (0.90 -216) | -163 (0.90 -216) | -217 (0.90 -216) | -187 (0.90 -216) | -178 (0.90 -216) | -172 (0.90 -216) | -217 (0.90 -216) | -185 (0.90 -216) * |
+| xdut.xo2.xm9 | -5 (0.90 -216) | +13 (0.90 -216) | -34 (0.90 -216) | -21 (0.90 -216) | +26 (0.90 -216) | +41 (0.90 -216) | -61 (0.90 -216) | -45 (0.90 -216) |
+| xdut.xo2.xm10 | -53 (0.90 -216) | -30 (0.90 -216) | -80 (0.90 -216) | -65 (0.90 -216) | -35 (0.90 -216) | -15 (0.90 -216) | -96 (0.90 -216) | -79 (0.90 -216) |
+
+9 of 104 pairs differ by more than 30 mV: xdut.xo1.xm6 at ff 125 1.52, xdut.xo1.xm6 at sf -40 1.52, xdut.xo1.xm6 at fs 125 1.52, xdut.xo1.xm8 at ff 125 1.52, xdut.xo2.xm5 at ss -40 1.52, xdut.xo2.xm5 at ff 125 1.52, xdut.xo2.xm5 at sf -40 1.52, xdut.xo2.xm5 at fs 125 1.52, xdut.xo2.xm8 at fs 125 1.52.
