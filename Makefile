@@ -81,6 +81,7 @@ test-checks: check-sizing layouts
 	sh checks/eota_share.test.sh
 	sh tests/ddcc_share/run_tests.sh
 	sh tests/sizing_ddcc/run_tests.sh
+	tclsh tests/sizing_ddcc/budget.test
 	tclsh tests/sizing_eota/headroom.test
 	sh tests/ddcc_ac/run_tests.sh
 	sh tests/ddcc_thd/run_tests.sh

@@ -164,10 +164,10 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
    * - R20
      - DDCC1's pair A sits at VDD/2 − 125 mV and pair B at X0 + 235 mV, and
        DDCC2's pair A follows OUT to VDD/2 ± 250 mV; an nfet_01v8_lvt pair
-       needs about 0.63 V of VGS at ss, −40 °C, so pair A's tail has no
-       headroom at the low end, and a native nfet_03v3_nvt pair (VGS
-       −0.30 V at ff, 125 °C) puts its source 0.3 V above its gate at the
-       high end, where a mirror load at 1.52 V leaves it no VDS; two device
+       needs 0.64 V of VGS at ss, −40 °C (the tool's tables), so pair A's
+       tail has no headroom at the low end, and a native nfet_03v3_nvt pair
+       (VGS −0.30 V at ff, 125 °C in a direct ngspice sweep, scratch deck)
+       puts its source 0.3 V above its gate at the high end, where a mirror load at 1.52 V leaves it no VDS; two device
        types would not hold the pairs' gm ratio to 0.5%
      - high
      - not fixed in this step; no single pair type closes both ends at both

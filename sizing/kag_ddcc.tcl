@@ -6,6 +6,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tool lib]
 package require kagtune
+source [file join $root sizing kag_ddcc_budget.tcl]
 
 set options [dict create --out [file join $root build sizing ddcc] --schematics 1 --points all \
     --margins 1 --swing-in 0.125 --swing-x 0.235 --report "" --tables "" --override ""]
@@ -156,69 +157,42 @@ proc table {name quantity point current vds {vsb 0}} {
     }
     return $value
 }
-proc tail_need {use name} {
-    global uses points
-    set point [dict get $points $name]
-    set tail [expr {[dict get $uses $use ib] * [size MTA W] / [size MNB W]}]
-    return [dict create need [expr {[table MTA vdsat $point $tail 0.2] + [table MCA vdsat $point $tail 0.2] + 0.1}]]
-}
 proc budget {use point} {
     global uses swing_in swing_x
     set vdd [dict get $point vdd]
-    set vref [expr {$vdd / 2}]
-    set x0 [x0_of $vdd]
     set ib [dict get $uses $use ib]
     set tail [expr {$ib * [size MTA W] / [size MNB W]}]
     set sink [expr {$ib * [size MN6 W] / [size MNB W]}]
-    set vgs_pair [table M1 vgs $point [expr {$tail / 2}] 0.45]
-    set tail_need [expr {[table MTA vdsat $point $tail 0.2] + [table MCA vdsat $point $tail 0.2] + 0.1}]
-    set vsg_load [table MP1 vgs $point $tail 0.5]
-    set sat_pair [table M1 vdsat $point [expr {$tail / 2}] 0.45]
-    set sat_out [table MP5 vdsat $point $sink 0.5]
-    set sink_need [expr {[table MN6 vdsat $point $sink 0.2] + [table MN7 vdsat $point $sink 0.2] + 0.1}]
-    set gain [dict get $uses $use out]
-    # lowest and highest gate of each pair
-    set low_a [expr {$vref - $swing_in}]
-    if {$use eq "ddcc1"} {
-        set low_b [expr {$x0 - $swing_x}]
-        set high_b [expr {$x0 + $swing_x}]
-    } else {
-        set low_b $low_a
-        set high_b [expr {$vref + $swing_in}]
-    }
-    set high_a [expr {$vref + $gain * $swing_in}]
-    set drain [expr {$vdd - $vsg_load}]
-    set rows {}
-    lappend rows "tail A" [expr {$low_a - $vgs_pair - $tail_need}]
-    lappend rows "tail B" [expr {$low_b - $vgs_pair - $tail_need}]
-    lappend rows "pair A" [expr {$drain - ($high_a - $vgs_pair) - $sat_pair - 0.05}]
-    lappend rows "pair B" [expr {$drain - ($high_b - $vgs_pair) - $sat_pair - 0.05}]
-    lappend rows "output pfet" [expr {$vdd - ($vref + $gain * $swing_in) - $sat_out - 0.05}]
-    lappend rows "sink" [expr {$vref - $gain * $swing_in - $sink_need}]
-    return $rows
+    set levels [dict create vdd $vdd x0 [x0_of $vdd] swing_in $swing_in swing_x $swing_x \
+        gain [dict get $uses $use out] \
+        vgs_pair [table M1 vgs $point [expr {$tail / 2}] 0.45] \
+        sat_pair [table M1 vdsat $point [expr {$tail / 2}] 0.45] \
+        sat_tail [table MTA vdsat $point $tail 0.2] \
+        sat_casc [table MCA vdsat $point $tail 0.2] \
+        vsg_load [table MP1 vgs $point $tail 0.5] \
+        sat_out [table MP5 vdsat $point $sink 0.5] \
+        sat_sink [table MN6 vdsat $point $sink 0.2] \
+        sat_sinkc [table MN7 vdsat $point $sink 0.2]]
+    return [::ddccbudget::stacks $use $levels]
 }
 
 set budget_rows [dict create]
 dict for {name point} $points {
     foreach use [dict keys $uses] {
-        if {[catch {budget $use $point} rows]} {
-            puts stderr "kag_ddcc.tcl: headroom budget of $use at $name: $rows"
+        if {[catch {budget $use $point} result]} {
+            puts stderr "kag_ddcc.tcl: headroom budget of $use at $name: $result"
             exit 2
         }
-        dict set budget_rows $name $use $rows
-    }
-}
-
-# Refused: a swing that puts a pair's common source below VSS at tt
-# leaves no room for any tail.
-foreach use [dict keys $uses] {
-    foreach {stack margin} [dict get $budget_rows tt $use] {
-        if {[string match "tail *" $stack]} {
-            set source [expr {$margin + [dict get [tail_need $use tt] need]}]
-            if {$source < 0} {
-                puts stderr [format "kag_ddcc.tcl: %s %s: the asked swing puts its pair's common source %.0f mV below VSS at tt" \
-                    $use $stack [expr {-1000 * $source}]]
-                exit 2
+        dict set budget_rows $name $use [dict get $result rows]
+        # Refused: a swing that puts a pair's common source below VSS at
+        # tt leaves no room for any tail.
+        if {$name eq "tt"} {
+            foreach {pair source} [dict get $result sources] {
+                if {$source < 0} {
+                    puts stderr [format "kag_ddcc.tcl: %s tail %s: the asked swing puts its pair's common source %.0f mV below VSS at tt" \
+                        $use $pair [expr {-1000 * $source}]]
+                    exit 2
+                }
             }
         }
     }
@@ -296,25 +270,7 @@ proc run_deck {path deck} {
 proc margins {use name point} {
     global out
     set text [run_deck [file join $out margins_${use}_$name.spice] [margin_deck $use $point]]
-    set worst [dict create]
-    set where ""
-    foreach line [split $text \n] {
-        if {[regexp {^point (\S+) (\S+)} $line -> d1 d2]} {
-            set where [format "IN %+.0f X %+.0f mV" [expr {1000 * $d1}] [expr {1000 * $d2}]]
-        } elseif {[regexp {^device (\S+) (\S+) (\S+)$} $line -> device vds sat]} {
-            if {![string is double -strict $vds] || ![string is double -strict $sat]} {
-                error "margins $use $name: unparsed line \"$line\""
-            }
-            set margin [expr {abs($vds) - abs($sat)}]
-            if {![dict exists $worst $device] || $margin < [lindex [dict get $worst $device] 0]} {
-                dict set worst $device [list $margin $where]
-            }
-        }
-    }
-    if {[dict size $worst] != [llength [devices]]} {
-        error "margins $use $name: [dict size $worst] devices read, wanted [llength [devices]]"
-    }
-    return $worst
+    return [::ddccbudget::least_margins $text [devices] "$use $name"]
 }
 
 # --------------------------------------------------------------
@@ -346,8 +302,8 @@ proc run_bench {name point} {
     return $values
 }
 
-# power-down current of one use: PD high, IB off
-proc pd_current {use point} {
+# power-down current: PD high, IB open, inputs at their levels
+proc pd_current {point} {
     global root out
     set vdd [dict get $point vdd]
     set deck "* kag_ddcc power-down\n.lib [model_lib] [dict get $point corner]\n"
@@ -355,7 +311,7 @@ proc pd_current {use point} {
     append deck "XDUT VDD 0 V1 V2 V3 OUT OUT IB PD kag_ddcc\nVdd VDD 0 $vdd\nVpd PD 0 $vdd\n"
     append deck "Rib VDD IB 1g\nV1 V1 0 [expr {$vdd / 2}]\nV2 V2 0 [x0_of $vdd]\nV3 V3 0 [x0_of $vdd]\n"
     append deck ".control\nset num_threads=1\nop\nlet ipd = -1e9 * i(vdd)\necho \"ipd_na = \$&ipd\"\n.endc\n.end\n"
-    set text [run_deck [file join $out pd_$use.spice] $deck]
+    set text [run_deck [file join $out pd.spice] $deck]
     if {![regexp -line {^ipd_na = (\S+)$} $text -> value] || ![string is double -strict $value]} {
         error "power-down run printed no current"
     }
@@ -365,20 +321,6 @@ proc pd_current {use point} {
 # --------------------------------------------------------------
 # Figures against the targets
 # --------------------------------------------------------------
-
-proc verdict {key value} {
-    switch -glob -- $key {
-        theta_deg       { set ok [expr {abs($value) <= 3}] }
-        gain_err_v1_*   { return "" }
-        gain_err_*      { set ok [expr {abs($value) <= 0.5}] }
-        pm_*            { set ok [expr {$value >= 60}] }
-        idd_ddcc2_ma    { set ok [expr {$value <= 0.75}] }
-        idd_ddcc1_ma    { set ok [expr {$value <= 0.40}] }
-        cx_v2_ff        { set ok [expr {$value <= 30}] }
-        default         { return "" }
-    }
-    return [expr {$ok ? "met" : "missed"}]
-}
 
 set report ""
 proc say {text} {
@@ -423,8 +365,9 @@ if {[dict get $options --margins]} {
         foreach use [dict keys $uses] {
             foreach name $crossings {
                 lassign [dict get $table $use $name $device] margin where
-                set mark [expr {$margin < 0.05 ? " short" : ""}]
-                incr shorts [expr {$margin < 0.05}]
+                set short [::ddccbudget::short $margin]
+                set mark [expr {$short ? " short" : ""}]
+                incr shorts $short
                 append line [format " %+.0f at %s%s |" [expr {1000 * $margin}] $where $mark]
             }
         }
@@ -458,14 +401,14 @@ if {[llength $ran] > 0} {
                 error "ddcc_ac at $name printed no $key"
             }
             set value [dict get $bench $name $key]
-            set mark [verdict $key $value]
+            set mark [::ddccbudget::verdict $key $value]
             append line [format " %.3f%s |" $value [expr {$mark eq "" ? "" : " $mark"}]]
         }
         say $line
     }
 }
 set leak_point {corner ff temp 125 vdd 1.68}
-say [format "\nPower-down current, ff, 125 C, 1.68 V, PD high, IB open:\n\nipd_na = %.2f" [pd_current ddcc1 $leak_point]]
+say [format "\nPower-down current, ff, 125 C, 1.68 V, PD high, IB open:\n\nipd_na = %.2f" [pd_current $leak_point]]
 if {[dict get $options --report] ne ""} {
     set channel [open [dict get $options --report] w]
     puts -nonewline $channel $report

@@ -93,6 +93,27 @@ dir=$(folder - - -)
 output=$(sh "$script" "$dir" 2>&1); got=$?
 check "no record at all" 2 "no record measured"
 
+# the committed bench on a stand-in with a known second harmonic: its
+# levels, the record and the post script together (hand figures in the
+# stand-in's header; sums 20 log10(2 x 10^(-18.06/20) + 10^(-24.08/20)
+# + r x 10^(-36/20)) = -9.67 dB for r = 1 and -9.31 dB for r = 1.88)
+if command -v ngspice > /dev/null; then
+    dir=$(mktemp -d "$scratch/bench.XXXXXX")
+    bench="$root/benches/ddcc_thd.spice"
+    { head -n 1 "$bench"; echo ".param vdd = 1.6"
+      echo ".include $root/tests/cases/ddcc_thd/square_law.spice"
+      tail -n +2 "$bench"; } > "$dir/deck.spice"
+    (cd "$dir" && ngspice -b deck.spice > run.log 2>&1)
+    output="$(cat "$dir/run.log")
+$(sh "$script" "$dir" 2>&1)"; got=0
+    check "bench on a square-law stand-in" 0 "out2_pp_v = 0.49997" "out1_hi_pp_v = 0.250115" \
+        "thd_ddcc2_db = -18.06" "thd_ddcc1_lo_db = -24.08" "thd_ddcc1_hi_db = -24.08" \
+        "thd_out_lo_db = -9.67" "thd_out_hi_db = -9.31"
+else
+    output="no ngspice"; got=1
+    check "bench on a square-law stand-in: ngspice" 0
+fi
+
 output=$(SIGNOFF_DIR= sh "$script" 2>&1); got=$?
 check "no folder" 2 "SIGNOFF_DIR is not set"
 

@@ -175,17 +175,24 @@ ipd_na = 863.52
 ## 5. Open points
 
 Pair A's tail has no headroom. Its gate sits at VDD/2 − 125 mV at the low
-end of IN, and an nfet_01v8_lvt pair needs about 0.63 V of VGS at
-ss, −40 °C (30 µA, W = 20 µm, L = 0.5 µm, measured), so its common source
-reaches 0.01 to 0.15 V and neither a single tail nor a cascode keeps 50 mV.
-The tails then differ with the 0.28 V between the pairs' levels in DDCC1,
-which is most of the X path error. A pfet pair at the same level has no
-room either. A native nfet_03v3_nvt pair (VGS about 0 V at ss, −40 °C,
-−0.30 V at ff, 125 °C, measured at 30 µA, W = 20 µm, L = 0.5 µm) fits
-at VDD/2 − 125 mV but not at the high end of the swings (X0 + 235 mV in
-DDCC1, VDD/2 + 250 mV on FB in DDCC2) at ff, 125 °C, where its source
-rises 0.3 V above its gate and a mirror load at 1.52 V leaves it no VDS;
-two device types in the two pairs would not hold their gm ratio to 0.5%
+end of IN, and an nfet_01v8_lvt input device needs 0.637 V of VGS at
+ss, −40 °C and 1.5 µA/µm (`tool/kagtune lookup nfet_01v8_lvt vgs --corner
+ss --temp -40 --l 0.5 --w 2 --vds 0.4 --vsb 0 --id_w 1.5e-6`), so its
+common source reaches 0.01 to 0.15 V and neither a single tail nor a
+cascode keeps 50 mV. The tails then differ with the 0.28 V between the
+pairs' levels in DDCC1, which is most of the X path error. A pfet pair at
+the same level has no room either: it needs 0.748 V of VSG there (the same
+lookup for pfet_01v8_lvt), which puts its source above 1.52 V once its
+gate reaches VDD/2 + 125 mV. A native nfet_03v3_nvt already carries
+2.0 µA/µm at VGS = 0 at ss, −40 °C and 21 µA/µm at ff, 125 °C (the lower
+end of its tables at L = 0.5 µm, VDS = 0.3 V), so it needs no positive VGS;
+a direct ngspice sweep of one device (W = 20 µm, nf = 4, L = 0.5 µm,
+VDS = 0.3 V, 30 µA; scratch deck, 2026-12-22, not kept) read −0.30 V at
+ff, 125 °C. It fits at VDD/2 − 125 mV but not at the high end of the
+swings (X0 + 235 mV in DDCC1, VDD/2 + 250 mV on FB in DDCC2) at
+ff, 125 °C, where its source rises 0.3 V above its gate and a mirror load
+at 1.52 V leaves it no VDS; two device types in the two pairs would not
+hold their gm ratio to 0.5%
 over the corners. This goes back to review as finding R20: matched
 level-shifting followers at the four inputs, or a folded load, are the
 candidates.
