@@ -36,10 +36,10 @@ run "swing of zero"            2 "--swing-in 0.0 V is outside" --swing-in 0
 run "swing at 0.4 V"           2 "--swing-x 0.4 V is outside" --swing-x 0.4
 run "garbled swing"            2 "--swing-in" --swing-in abc
 run "L below the bin"          2 "M1: nfet_01v8_lvt L=0.1 um W=4 um: L below Lmin 0.15 um" --override "M1 {L 0.1}"
-run "pfet finger past Wmax"    2 "MP5: pfet_01v8_lvt" --override "MP5 {W 1000 nf 1}"
+run "finger past the tables"   2 "MP5: pfet_01v8_lvt: w 1000.0 um is outside the table grid" --override "MP5 {W 1000 nf 1}"
 run "unknown device"           2 "--override: no device MZ" --override "MZ {L 1}"
 run "garbled override"         2 "--override wants NAME" --override "M1"
-run "missing tables"           2 "nokit_tables/nfet_01v8_lvt_tt_27.tsv does not exist" --tables /tmp/nokit_tables
+run "missing tables"           2 "nokit_tables/nfet_01v8_lvt_tt_27.tsv does not exist" --tables "$root/build/tests/nokit_tables"
 run "unknown option"           2 "unknown option --swing" --swing 0.1
 
 echo "$passed passed, $failed failed"
