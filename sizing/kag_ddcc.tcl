@@ -10,12 +10,14 @@ source [file join $root sizing kag_ddcc_budget.tcl]
 
 set options [dict create --out [file join $root build sizing ddcc] --schematics 1 --points all \
     --margins 1 --swing-in 0.125 --swing-x 0.235 --report "" --tables "" --override ""]
-foreach {flag value} $argv {
-    if {![dict exists $options $flag]} {
-        puts stderr "kag_ddcc.tcl: unknown option $flag (known: [dict keys $options])"
-        exit 2
-    }
-    dict set options $flag $value
+if {[catch {::kagtune::options kag_ddcc.tcl $argv $options} result]} {
+    puts stderr $result
+    exit 2
+}
+lassign $result options positional
+if {[llength $positional] > 0} {
+    puts stderr "kag_ddcc.tcl: unexpected argument \"[lindex $positional 0]\""
+    exit 2
 }
 set out [dict get $options --out]
 file mkdir $out

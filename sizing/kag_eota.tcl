@@ -9,12 +9,14 @@ package require kagtune
 source [file join $root sizing kag_eota_headroom.tcl]
 
 set options [dict create --out [file join $root build sizing] --schematics 1 --margins 1]
-foreach {flag value} $argv {
-    if {![dict exists $options $flag]} {
-        puts stderr "kag_eota.tcl: unknown option $flag (known: [dict keys $options])"
-        exit 2
-    }
-    dict set options $flag $value
+if {[catch {::kagtune::options kag_eota.tcl $argv $options} result]} {
+    puts stderr $result
+    exit 2
+}
+lassign $result options positional
+if {[llength $positional] > 0} {
+    puts stderr "kag_eota.tcl: unexpected argument \"[lindex $positional 0]\""
+    exit 2
 }
 set out [dict get $options --out]
 file mkdir $out

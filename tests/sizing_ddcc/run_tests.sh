@@ -40,7 +40,9 @@ run "finger past the tables"   2 "MP5: pfet_01v8_lvt: w 1000.0 um is outside the
 run "unknown device"           2 "--override: no device MZ" --override "MZ {L 1}"
 run "garbled override"         2 "--override wants NAME" --override "M1"
 run "missing tables"           2 "nokit_tables/nfet_01v8_lvt_tt_27.tsv does not exist" --tables "$root/build/tests/nokit_tables"
-run "unknown option"           2 "unknown option --swing" --swing 0.1
+run "unknown option"           2 "unknown option \"--swing\"" --swing 0.1
+run "option without a value"   2 "option --swing-x needs a value" --swing-x
+run "stray argument"           2 "unexpected argument \"0.1\"" 0.1
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
