@@ -295,7 +295,7 @@ C {lab_pin.sym} 220 -550 0 1 {name=l2 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 160 -600 0 0 {name=l3 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 250 -600 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -600 0 0 {name=MIP
-W=0.42
+W=1
 L=1
 nf=1
 mult=1
@@ -313,7 +313,7 @@ C {lab_pin.sym} 440 -550 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 -600 0 0 {name=l7 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 470 -600 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -600 0 0 {name=MIN
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1
@@ -483,8 +483,8 @@ C {lab_pin.sym} 880 -350 0 1 {name=l45 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 820 -400 0 0 {name=l46 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 910 -400 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -400 0 0 {name=MSP
-W=0.42
-L=8
+W=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -519,7 +519,7 @@ C {lab_pin.sym} 1320 -350 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 -400 0 0 {name=l54 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1350 -400 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -400 0 0 {name=MSC
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1
@@ -555,7 +555,7 @@ C {lab_pin.sym} 1760 -350 0 1 {name=l61 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 1700 -400 0 0 {name=l62 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 1790 -400 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -400 0 0 {name=MCP
-W=0.42
+W=1
 L=2
 nf=1
 mult=1
@@ -573,7 +573,7 @@ C {lab_pin.sym} 220 -150 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 160 -200 0 0 {name=l66 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 250 -200 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=MCN
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1
@@ -663,9 +663,9 @@ C {lab_pin.sym} 1320 -150 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 -200 0 0 {name=l86 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1350 -200 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -200 0 0 {name=MF1
-W=8
+W=32
 L=1
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -681,9 +681,9 @@ C {lab_pin.sym} 1540 -150 0 1 {name=l89 sig_type=std_logic lab=NF2}
 C {lab_pin.sym} 1480 -200 0 0 {name=l90 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 1570 -200 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 -200 0 0 {name=MSF
-W=4
+W=8
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -699,9 +699,9 @@ C {lab_pin.sym} 1760 -150 0 1 {name=l93 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1700 -200 0 0 {name=l94 sig_type=std_logic lab=FA}
 C {lab_pin.sym} 1790 -200 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 1740 -200 0 0 {name=MF2
-W=8
+W=16
 L=0.9
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -716,7 +716,7 @@ C {lab_pin.sym} 200 -50 0 1 {name=l96 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 200 50 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 160 0 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 200 0 0 0 {name=RF
-L=17.2
+L=15
 model=res_xhigh_po_0p69
 spiceprefix=X
 mult=1}
@@ -725,9 +725,9 @@ C {lab_pin.sym} 440 50 0 1 {name=l100 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 380 0 0 0 {name=l101 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 470 0 0 1 {name=l102 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MPF2
-W=8
+W=32
 L=1
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -743,9 +743,9 @@ C {lab_pin.sym} 660 50 0 1 {name=l104 sig_type=std_logic lab=NFN}
 C {lab_pin.sym} 600 0 0 0 {name=l105 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 690 0 0 1 {name=l106 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 0 0 0 {name=MPF3
-W=8
+W=32
 L=1
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -779,7 +779,7 @@ C {lab_pin.sym} 1100 50 0 1 {name=l112 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 1040 0 0 0 {name=l113 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 1130 0 0 1 {name=l114 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=MCF1
-W=0.42
+W=1
 L=2
 nf=1
 mult=1
@@ -797,7 +797,7 @@ C {lab_pin.sym} 1320 50 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 0 0 0 {name=l117 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1350 0 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=MCF2
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1
@@ -815,7 +815,7 @@ C {lab_pin.sym} 1540 50 0 1 {name=l120 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 0 0 0 {name=l121 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1570 0 0 1 {name=l122 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 0 0 0 {name=MCF3
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1
@@ -869,7 +869,7 @@ C {lab_pin.sym} 440 250 0 1 {name=l132 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 200 0 0 {name=l133 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 470 200 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 200 0 0 {name=MCD1
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1
@@ -923,7 +923,7 @@ C {lab_pin.sym} 1100 250 0 1 {name=l144 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 200 0 0 {name=l145 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1130 200 0 1 {name=l146 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 200 0 0 {name=MCD2
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1
@@ -941,9 +941,9 @@ C {lab_pin.sym} 1320 250 0 1 {name=l148 sig_type=std_logic lab=NK}
 C {lab_pin.sym} 1260 200 0 0 {name=l149 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 1350 200 0 1 {name=l150 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 200 0 0 {name=MPK
-W=8
+W=32
 L=1
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -977,9 +977,9 @@ C {lab_pin.sym} 1760 250 0 1 {name=l156 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 200 0 0 {name=l157 sig_type=std_logic lab=NK}
 C {lab_pin.sym} 1790 200 0 1 {name=l158 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 200 0 0 {name=MKC
-W=8
-L=8
-nf=2
+W=16
+L=4
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -995,7 +995,7 @@ C {lab_pin.sym} 220 450 0 1 {name=l160 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 160 400 0 0 {name=l161 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 250 400 0 1 {name=l162 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MKD
-W=0.42
+W=1
 L=0.15
 nf=1
 mult=1
@@ -1194,9 +1194,9 @@ C {lab_pin.sym} 1320 650 0 1 {name=l208 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 600 0 0 {name=l209 sig_type=std_logic lab=XR}
 C {lab_pin.sym} 1350 600 0 1 {name=l210 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 600 0 0 {name=MDCX
-W=20
-L=10
-nf=4
+W=50
+L=4
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1248,7 +1248,7 @@ C {lab_pin.sym} 220 850 0 1 {name=l220 sig_type=std_logic lab=D2X}
 C {lab_pin.sym} 160 800 0 0 {name=l221 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 250 800 0 1 {name=l222 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=MD2X
-W=0.42
+W=1
 L=2
 nf=1
 mult=1
@@ -1447,9 +1447,9 @@ C {lab_pin.sym} 1320 1050 0 1 {name=l268 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 1000 0 0 {name=l269 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 1350 1000 0 1 {name=l270 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1000 0 0 {name=MDCV
-W=20
-L=10
-nf=4
+W=50
+L=4
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1501,7 +1501,7 @@ C {lab_pin.sym} 220 1250 0 1 {name=l280 sig_type=std_logic lab=D2V}
 C {lab_pin.sym} 160 1200 0 0 {name=l281 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 250 1200 0 1 {name=l282 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1200 0 0 {name=MD2V
-W=0.42
+W=1
 L=2
 nf=1
 mult=1

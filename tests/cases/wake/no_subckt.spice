@@ -1,0 +1,4 @@
+** ------------------------------------------------------------------------------
+** no_subckt.spice - device lines with no subcircuit around them
+** ------------------------------------------------------------------------------
+XC1 NA VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=10 MF=1 m=1
