@@ -3,8 +3,8 @@
 # ==============================================================
 PYTHON_EXE ?= python3
 MAGIC      = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS      = kag_ota kag_eota kag_ddcc
-SCHEMATICS = kag_ota kag_eota kag_ddcc
+CELLS      = kag_ota kag_eota kag_ddcc kag_bias
+SCHEMATICS = kag_ota kag_eota kag_ddcc kag_bias
 
 all: tables sizing netlists layouts signoff
 
@@ -23,17 +23,19 @@ sizing: tables
 	cat build/sizing/kag_eota.out
 	tclsh sizing/kag_ddcc.tcl --report build/sizing/kag_ddcc.md > build/sizing/kag_ddcc.out
 	cat build/sizing/kag_ddcc.out
+	tclsh sizing/kag_bias.tcl --report build/sizing/kag_bias.md > build/sizing/kag_bias.out
+	cat build/sizing/kag_bias.out
 
 # the R rows' bands must name the prediction of this sizing run
 check-sizing: sizing
-	git diff --exit-code -- xschem/kag_ota.sch xschem/kag_eota.sch xschem/kag_ddcc.sch
+	git diff --exit-code -- xschem/kag_ota.sch xschem/kag_eota.sch xschem/kag_ddcc.sch xschem/kag_bias.sch
 	@lo=$$(sed -n 's/^r_lo_ohm = //p' build/sizing/kag_eota.out); \
 	hi=$$(sed -n 's/^r_hi_ohm = //p' build/sizing/kag_eota.out); \
 	grep -qF "(r_lo_ohm = $$lo, r_hi_ohm = $$hi)" signoff/eota.toml || \
 	    { echo "signoff/eota.toml: R bands do not name the prediction r_lo_ohm = $$lo, r_hi_ohm = $$hi"; exit 1; }
 
 # netlists from schematics
-BENCHES = eota_ac eota_lin ddcc_ac ddcc_thd
+BENCHES = eota_ac eota_lin ddcc_ac ddcc_thd bias_tran
 
 netlists:
 	sh xschem/netlist.sh $(SCHEMATICS)
@@ -81,10 +83,12 @@ test-checks: check-sizing layouts
 	sh checks/eota_share.test.sh
 	sh tests/ddcc_share/run_tests.sh
 	sh tests/sizing_ddcc/run_tests.sh
+	sh tests/sizing_bias/run_tests.sh
 	tclsh tests/sizing_ddcc/budget.test
 	tclsh tests/sizing_eota/headroom.test
 	sh tests/ddcc_ac/run_tests.sh
 	sh tests/ddcc_thd/run_tests.sh
+	sh tests/bias_tran/run_tests.sh
 	sh tests/predict_extracted/run_tests.sh
 	sh tests/listed_miss/run_tests.sh
 	sh tests/r_sweep/run_tests.sh

@@ -49,14 +49,23 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
      - the wake figure passes a dead bias
      - high
      - enabled run in the same deck; a dead output fails the run
-     - kag_bias step; not built (``kagtune:spec:wake``)
+     - bias_tran prints no figure for a dead reference (an operating-point
+       current under 1 µA, a current that ends under half its final value,
+       or a supply current that never rises), so each of its rows fails;
+       cases ``dead_op``, ``dead_end`` and ``dead_supply`` in
+       ``tests/cases/bias_tran``; the start-up fault ``startup_removed`` (MSU of
+       kag_bias removed) runs on bias_tran; the tile's wake bench with the
+       enabled run in the same deck is the tile step (``kagtune:spec:wake``)
    * - R6
      - planted faults are not the six named
      - high
      - six ``[[fault]]`` entries, each with its part
      - faults check: Rconv halved on ``r_hi_1mhz``, nfet table for a pfet on
-       ``lookup-6.1``, guard ring deleted on ``make check-ring``; the other three
-       wait for their cells (``project:fault_*``)
+       ``lookup-6.1``, guard ring deleted on ``make check-ring``, start-up
+       device removed on kag_bias's ``t_bias`` row (bias_tran finds a dead
+       reference and prints no figure); its entry on the tile's
+       ``spec:wake`` and the other two faults wait for their cells
+       (``project:fault_*``)
    * - R7
      - VREF treated as an ideal AC ground
      - high
@@ -76,7 +85,14 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
      - wake budgeted at tt; the MIM floats in power-down
      - medium
      - plates clamped; wake predicted at ss, −40 °C
-     - kag_bias step; not built (``kagtune:spec:wake``)
+     - ``kagtune wake`` predicts kag_bias's wake from its node capacitances,
+       the XR buffer's node with its starting error included, and bias_tran
+       prints it beside the simulated ``t_bias_ns`` at tt, ss −40 °C 1.52 V
+       and ff 125 °C 1.68 V (``wake_err`` rows, ±25%); in power-down kag_bias
+       clamps its loop nodes and ties XR and VR to VREF; the MIM's clamps,
+       the cells' held nodes and the tile's predicted wake at ss −40 °C
+       1.52 V, VC_lo against its wake bench are the tile step
+       (``kagtune:spec:wake``)
    * - R10
      - lvt and native leakage in power-down
      - medium
@@ -86,7 +102,10 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
        1.12 µA for kag_eota from the tables and 1.28 µA simulated;
        kag_ddcc is cut by MS1, MS2 and MSB with its bias gates pulled to
        VSS, 0.86 µA simulated at that point (``doc/sizing_kag_ddcc.md``);
-       ``kagtune:spec:ipd`` waits for the tile
+       kag_bias is cut from VDD by its header switch MH with its loop nodes
+       clamped, and bias_tran's ``bias_ipd_hot`` row bounds its supply
+       current with PD high to 2 µA at ff, 125 °C, 1.68 V (the same bar at
+       tt and ss −40 °C 1.52 V); ``kagtune:spec:ipd`` waits for the tile
    * - R11
      - the EOTA is not resistive at 50 MHz
      - high
@@ -200,6 +219,163 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
        them at each window end and prints the sum
      - ``tool/kagtune thd_sum`` and its tests; the ``ddcc_thd`` post script
        prints ``thd_out_lo_db`` and ``thd_out_hi_db``
+   * - R23
+     - tuning by tail current shrinks the EOTA's linear range with R: at
+       VC_lo each tail carried 6.4 µA, so the pairs handled about 108 mV
+       against 216 mV at X (−14 to −21 dB THD of the current into X)
+     - high
+     - fixed tails; VC steers OTA1's output current through split native
+       cascodes; OTA1's native pair behind a level-shifting divider of
+       gain 0.44
+     - the ``eota_thd`` rows at both window ends, in the kag_eota redesign
+       step (not built); ``kagtune:spec:thd_lo*`` and ``kagtune:spec:thd_hi*``
+       stand for them today
+   * - R24
+     - the first conveyor had neither linear range nor loop gain at 50 MHz:
+       40 µm lvt pairs switched at ±70 mV, pair A's tail had no headroom at
+       1.52 V, and a study conveyor at 0.36 mA had a loop gain of 4 to 5 at
+       50 MHz and −18 dB at ss, −40 °C from its class-A output
+     - high
+     - native pairs at L = 0.9 µm, a folded cascode load, a push-pull output
+       and replica cascode bias
+     - the ``ddcc_thd`` rows with both conveyors at OUT and R ideal at every
+       corner run, in the kag_ddcc redesign step (not built);
+       ``kagtune:spec:thd_ddcc2*``, ``kagtune:spec:thd_ddcc1_*``,
+       ``project:ddcc_linearity`` and ``project:ddcc_headroom`` stand for
+       them today
+   * - R25
+     - one DC level for IN, OUT, X0 and XR: the EOTA study closed at
+       X0 = 0.55·VDD and failed at 0.40·VDD (−26.7 dB at tt), the conveyor
+       study closed at 0.40·VDD, and an offset of X0 from VREF sits on both of
+       DDCC1's pairs
+     - high
+     - X0 = XR = VREF with DDCC1 paired (V1, V2), (V3, FB), each pair
+       ±125 mV; one VREF for both cells, no level shift between them
+     - ``sizing/kag_bias.tcl`` refuses a VREF outside 0.40 to 0.55·VDD (a case
+       in ``tests/sizing_bias``), and bias_tran runs at 0.46·VDD; the level
+       itself is settled with the resized kag_eota in the kag_eota redesign
+       step, in both cells' sizing at the 1.52 V crossings and the offset row
+       of R29
+   * - R26
+     - the EOTA's inductive angle cancels DDCC2's lag: with θ = φ_R = 7° the
+       deviation over x = 0.35 to 2.9 is 0.11 dB, against 0.56 dB for θ alone
+       and 0.41 dB for φ_R alone; θ ≤ 3° needs about 1 GHz of unity gain,
+       which the study did not reach within 0.55 mA (θ = 5.0 to 7.5°)
+     - high
+     - the flatness budget adds θ(VC) and φ_R(VC) with their signs at the
+       same corner, bounds the deviation at 0.85 dB and \|φ_R − θ\| at 3°
+       at every VC point; it replaces the separate shares of R2, R13 and R14
+     - the flatness test with signed angle files at one corner
+       (θ = φ_R = 7°, 0.11 dB, against an ngspice all-pass of controlled
+       sources), in the kag_eota redesign step with θ from the kag_ddcc
+       redesign step, and the tile's ac rows (not built); the separate
+       shares stand today (``kagtune:spec:eota_share*``,
+       ``kagtune:spec:ddcc_share*``, ``project:eota_angle``,
+       ``project:ddcc_theta``)
+   * - R27
+     - constant bias currents lose gm at 125 °C: the native pair's gm fell
+       from 371 to 285 µS at ff, 125 °C, DDCC2's unity gain from 511 to
+       360 MHz, and the EOTA's angle rose to +10 to +15°; an lvt pfet at
+       L = 0.35 µm cannot bias a wide-swing mirror's cascode there (EOTA
+       −24.1 dB at fs, 125 °C)
+     - high
+     - kag_bias is a constant-gm beta multiplier of lvt devices on a high_po
+       resistor, built before the cells are resized; pfets that set a
+       cascode bias use L ≥ 0.7 µm
+     - the kag_bias sizing report (section on reference currents at the 45
+       points) gives gm of the reference device MN1 and both currents at
+       every point from the tables (gm 0.83 to 1.23 of tt), and compares
+       the tables' currents with ngspice at tt and both 1.52 V crossings
+       (bar 15%); bias_tran's ``ib``, ``ibt1`` and ``ibt2``
+       rows at tt, ss −40 °C 1.52 V and ff 125 °C 1.68 V; the cells' rows at
+       fs and ff, 125 °C are the kag_eota and kag_ddcc redesign steps, and
+       the tile's current row is the tile step (``project:current_budget``,
+       ``kagtune:spec:idd``)
+   * - R28
+     - the steering slope falls with temperature: the fixed window that
+       keeps 66° at fs, 125 °C spans 98° at tt, and the wider window raises
+       the conveyor's share to 0.37 dB (0.21 dB over 1.8 to 5.5 kΩ)
+     - medium
+     - the range budget at the hot corners sets the window; the deviation
+       is computed over each corner's own window
+     - the ``eota_ac`` range at the corner runs, in the kag_eota redesign
+       step (not built), whose R rows run at tt only today
+       (``project:eota_extremes``); the tile's ac rows in the tile step
+       (``kagtune:spec:range``, ``kagtune:spec:gain_dev``)
+   * - R29
+     - the EOTA's DC offset moves OUT and unbalances DDCC1: X sat −73 mV
+       (ff, 125 °C) to +148 mV (sf, −40 °C) from XR in the study
+     - medium
+     - \|X0 − XR\| ≤ 20 mV, a row of the EOTA's own
+     - bias_tran's ``xr_offset`` and ``vr_offset`` rows hold kag_bias's XR
+       and VR within 5 mV of the VREF pin at tt, ss −40 °C 1.52 V and
+       ff 125 °C 1.68 V; ``x_offset_mv`` of ``eota_ac`` at the corner runs
+       is the kag_eota redesign step, not built
+   * - R30
+     - R15's shares sum in phase to −25.6 dB at the high window end (R22),
+       and the EOTA's share at OUT lies 6 to 10 dB below the THD of its
+       current, which ``eota_lin`` measured
+     - high
+     - each share measured at OUT in the all-pass with the other block
+       ideal: both conveyors ≤ −36 dB and the EOTA ≤ −36 dB at every corner
+       run, their in-phase sum ≤ −30 dB; it replaces R15's shares
+     - the ``eota_thd`` and ``ddcc_thd`` rows at OUT, in the kag_eota and
+       kag_ddcc redesign steps, and the tile's thd row (not built);
+       ``project:thd_budget`` and ``kagtune:spec:thd`` stand for them today
+   * - R31
+     - the current budget took constant-current figures: a plain lvt beta
+       multiplier gives 1.51× its tt current at ff, 125 °C, 1.68 V, where
+       the study cells draw 2.08 mA before kag_bias, past the 1.8 mA budget
+       and the 2 mA row
+     - high
+     - only the pairs whose gm sets θ and φ_R take the constant-gm current;
+       output stages, replicas and cascode biases take a nearly flat second
+       current; the budget is summed on the reference's own currents
+     - kag_bias gives IB, IBT1 and IBT2 of the constant-gm kind and CB1 and
+       CB2 of the flat kind (VGS over R on xhigh poly); its sizing report
+       gives both at the 45 points (0.69 to 1.52 and 0.70 to 1.37 of tt) with
+       the ngspice comparison, and bias_tran's current rows and
+       ``bias_idd`` (250 µA) run at tt, ss −40 °C 1.52 V and ff 125 °C
+       1.68 V; the cells' current rows on these currents and the tile's
+       current row are later steps (``project:current_budget``,
+       ``kagtune:spec:idd``)
+   * - R32
+     - the conveyor's cold-corner THD falls with the constant-gm current: at
+       0.70× of tt the study conveyors give −30.4 / −32.1 dB at OUT at sf
+       and −31.4 / −32.8 dB at ss, −40 °C (HD3), against −36 dB
+     - high
+     - each pair degenerated between split tails by the bias resistor's
+       poly; the linearity budget run at ss and sf, −40 °C on the
+       reference's own currents
+     - the ``ddcc_thd`` rows at sf, −40 °C, 1.52 V, in the kag_ddcc redesign
+       step (not built), on the constant-gm current of 0.69 of tt that the
+       kag_bias sizing report gives there; ``kagtune:spec:thd_ddcc2*``,
+       ``kagtune:spec:thd_ddcc1_*`` and ``project:ddcc_linearity`` stand for
+       them today
+   * - R33
+     - at the cold high-R end the EOTA's angle turns capacitive: at sf,
+       −40 °C, 1.52 V, VC_hi and 7 µA, R reaches 15.97 kΩ with φ_R = −1.6°
+       against θ = 5.71°, and the deviation is 1.02 dB with Cx = 15 fF
+     - medium
+     - a minimum share of OTA1's current always reaches Y, bounding R at the
+       cold corners; ss and sf, −40 °C at VC_hi are the flatness budget's
+       first worst points
+     - ``eota_ac`` at sf, −40 °C and the flatness rows with signed angles,
+       in the kag_eota redesign step (not built); ``kagtune:spec:eota_share*``
+       and ``project:eota_angle`` stand for them today
+   * - R34
+     - the cells' own slow nodes take 260 to 370 ns to wake at ss, −40 °C,
+       1.52 V (the EOTA's YR and divider tap, the conveyor's output pfet
+       gate behind 174 kΩ), so any bias over 130 ns breaks the 500 ns row
+     - high
+     - every slow node held at its operating level in power-down; the wake
+       prediction takes every large-RC node with its starting error; bias
+       ≤ 200 ns
+     - bias_tran's ``t_bias`` rows (200 ns) at tt, ss −40 °C 1.52 V and
+       ff 125 °C 1.68 V, with the prediction of ``kagtune wake`` printed
+       beside them; the cells' held slow nodes are the kag_eota and kag_ddcc
+       redesign steps, and the tile's wake rows, checked against the tool's
+       prediction for the tile, are the tile step (``kagtune:spec:wake``)
 
 
 2. Cases of the second review

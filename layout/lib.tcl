@@ -10,6 +10,7 @@ namespace eval lib {
     variable unit_gap     0.34
     variable row_gap      0.40
     variable res_gap      0.60
+    variable res_edge     0.08
     variable track_w      0.28
     variable track_pitch  0.44
     variable track_margin 0.18
@@ -242,7 +243,7 @@ proc lib::mos_cell {model w l nf side} {
     set stripes {}
     set contacts {}
     dict for {layer rects} $layers {
-        if {[regexp {^[np]diffc$} $layer]} {set contacts [concat $contacts $rects]}
+        if {[regexp {^(mv)?[np]diffc$} $layer]} {set contacts [concat $contacts $rects]}
     }
     set centres [dict create]
     foreach r $contacts {
@@ -267,7 +268,7 @@ proc lib::mos_cell {model w l nf side} {
     if {[llength $pads] != $nf} {error "$name: found [llength $pads] gate contacts"}
     set geom($name) [dict create \
         kind    mos \
-        diff    [lib::bbox_of $layers {^[np](diff|diffc|mos\w*|fet\w*)$}] \
+        diff    [lib::bbox_of $layers {^(mv)?[np](diff|diffc|mos\w*|fet\w*)$|^nnmos$}] \
         solid   [lib::bbox_of $layers {^(?!checkpaint$|nwell$|pwell$)}] \
         well    [lib::bbox_of $layers {^nwell$}] \
         stripes $stripes \
@@ -376,11 +377,23 @@ proc lib::res_row {name instance} {
     set row($name) [dict create kind res instance $instance]
 }
 
-# p-tap band across the ring, for rows far from its sides
-proc lib::tap_row {name} {
+# Row set against the left or right edge of the centred rows instead
+# of centred, keeping room (um) free on its other side; the aligned
+# rows of a side share one edge, past the centred rows when need be
+proc lib::align_row {name side {room 0}} {
     variable row
+    if {$side ni {left right}} {error "row $name: unknown side '$side'"}
+    dict set row($name) align $side
+    dict set row($name) room [lib::iu $room]
+}
+
+# p-tap band across the ring, for rows far from its sides; type n
+# gives an n-tap band across the n-well, among its rows
+proc lib::tap_row {name {type p}} {
+    variable row
+    if {$type ni {p n}} {error "tap row $name: unknown type '$type'"}
     lappend ::lib::rows $name
-    set row($name) [dict create kind tap]
+    set row($name) [dict create kind tap type $type]
 }
 
 # Rows in an isolated p-well of a deep n-well, p-taps on net; wells
@@ -519,7 +532,11 @@ proc lib::layout_res_row {name} {
     lassign $s x0 y0
     set unit [dict create cell $cell orient 90 x [expr {-$x0}] y [expr {-$y0}] dev $inst dummy 0]
     dict set row($name) units [list $unit]
-    dict set row($name) solid [lib::xform [dict get $geom($cell) solid] [expr {-$x0}] [expr {-$y0}] 90]
+    # ends kept clear of a tap beside the row: a poly resistor needs
+    # more than the tap gap from diffusion
+    lassign [lib::xform [dict get $geom($cell) solid] [expr {-$x0}] [expr {-$y0}] 90] sx0 sy0 sx1 sy1
+    set edge [lib::iu $::lib::res_edge]
+    dict set row($name) solid [list [expr {$sx0 - $edge}] $sy0 [expr {$sx1 + $edge}] $sy1]
     dict set row($name) pfet 0
 }
 
@@ -554,12 +571,34 @@ proc lib::build {pnet nnet {ring 1}} {
             tap {
                 dict set row($name) units {}
                 dict set row($name) solid [list 0 0 0 [lib::iu $::lib::tap_w]]
-                dict set row($name) pfet 0
+                dict set row($name) pfet [expr {[dict get $row($name) type] eq "n"}]
             }
         }
     }
 
-    # stack bottom to top, centred on x = 0
+    # stack bottom to top, centred on x = 0, aligned rows against the
+    # centred rows' edge or past it
+    set left 0
+    set right 0
+    foreach name $::lib::rows {
+        if {[dict exists $row($name) align]} continue
+        lassign [dict get $row($name) solid] sx0 sy0 sx1 sy1
+        set dx [expr {-(($sx0 + $sx1) / 2)}]
+        set left [expr {min($left, $sx0 + $dx)}]
+        set right [expr {max($right, $sx1 + $dx)}]
+    }
+    set far(left) $left
+    set far(right) $right
+    foreach name $::lib::rows {
+        if {![dict exists $row($name) align]} continue
+        lassign [dict get $row($name) solid] sx0 sy0 sx1 sy1
+        set room [expr {[dict get $row($name) room] + $sx1 - $sx0}]
+        if {[dict get $row($name) align] eq "left"} {
+            set far(left) [expr {min($far(left), $right - $room)}]
+        } else {
+            set far(right) [expr {max($far(right), $left + $room)}]
+        }
+    }
     set y 0
     set previous ""
     set in_well 0
@@ -586,6 +625,9 @@ proc lib::build {pnet nnet {ring 1}} {
             set y [expr {$y + [lib::iu $gap]}]
         }
         set dx [expr {-(($sx0 + $sx1) / 2)}]
+        if {[dict exists $row($name) align]} {
+            set dx [expr {[dict get $row($name) align] eq "left" ? $far(left) - $sx0 : $far(right) - $sx1}]
+        }
         set dy [expr {$y - $sy0}]
         dict set row($name) dx $dx
         dict set row($name) dy $dy
@@ -798,6 +840,12 @@ proc lib::draw_taps {} {
         }
         set nwell [list [expr {$tx0 - $well}] $wy0 [expr {$tx1 + $well}] [expr {$ty1 + $well}]]
         lib::rect nwell {*}$nwell
+        foreach name $::lib::rows {
+            if {[dict get $row($name) kind] ne "tap" || [dict get $row($name) type] ne "n"} continue
+            lassign [dict get $row($name) solid] a by0 b by1
+            set bands [lib::tap_ring $tx0 $by0 $tx1 $by1 n {n}]
+            lappend ::lib::features [dict create net $::lib::nnet layer m1 rect [dict get $bands n] kind strip]
+        }
         set inner [lib::union $inner [lib::grow $nwell [lib::iu $::lib::psd_well_gap]]]
     }
     if {$::lib::with_ring} {
@@ -807,7 +855,7 @@ proc lib::draw_taps {} {
         set wx0 [lindex [dict get $::lib::ring w] 0]
         set ex1 [lindex [dict get $::lib::ring e] 2]
         foreach name $::lib::rows {
-            if {[dict get $row($name) kind] ne "tap"} continue
+            if {[dict get $row($name) kind] ne "tap" || [dict get $row($name) type] ne "p"} continue
             lassign [dict get $row($name) solid] a ty0 b ty1
             set bands [lib::tap_ring $wx0 $ty0 $ex1 $ty1 p {n}]
             lappend ::lib::features [dict create net $::lib::pnet layer m1 rect [dict get $bands n] kind strip]
@@ -815,7 +863,9 @@ proc lib::draw_taps {} {
         return
     }
     foreach name $::lib::rows {
-        if {[dict get $row($name) kind] eq "tap"} {error "tap row $name needs the closed ring"}
+        if {[dict get $row($name) kind] eq "tap" && [dict get $row($name) type] eq "p"} {
+            error "tap row $name needs the closed ring"
+        }
     }
 
     # p-tap columns beside the n-type rows

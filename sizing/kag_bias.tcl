@@ -38,13 +38,13 @@ proc refuse {message} {
 set sizes {
     MIP   {W 1    L 1    nf 1}
     MIN   {W 1    L 0.15 nf 1}
-    MH    {W 12   L 0.5  nf 4}
+    MH    {W 48   L 0.5  nf 16}
     MN1   {W 8    L 2    nf 2}
     MN2A  {W 8    L 2    nf 2}
     MN2B  {W 8    L 2    nf 2}
     MN2C  {W 8    L 2    nf 2}
     MN2D  {W 8    L 2    nf 2}
-    RB    {L 15}
+    RB    {L 16}
     MP1   {W 8    L 1    nf 2}
     MP2   {W 8    L 1    nf 2}
     MSP   {W 1    L 4    nf 1}
@@ -132,6 +132,11 @@ dict for {name values} $sizes {
     if {![dict exists $values nf]} {
         continue
     }
+    foreach key {W L nf} {
+        if {![string is double -strict [dict get $values $key]] || [dict get $values $key] <= 0} {
+            refuse "$name: $key \"[dict get $values $key]\" is not a number above zero"
+        }
+    }
     set finger [expr {double([dict get $values W]) / [dict get $values nf]}]
     if {[catch {::kagtune::device_check [model_of $name] [dict get $values L] $finger} message]} {
         refuse "$name: $message"
@@ -145,7 +150,7 @@ if {[catch {::kagtune::number --vref [dict get $options --vref]} fraction]} {
 }
 lassign $vref_range low high
 if {$fraction < $low || $fraction > $high} {
-    refuse [format "VREF %.3g VDD is outside its range %.2f to %.2f VDD" $fraction $low $high]
+    refuse [format "VREF %s VDD is outside its range %.2f to %.2f VDD" [dict get $options --vref] $low $high]
 }
 
 if {[dict get $options --schematics] && !$wake} {
@@ -267,10 +272,10 @@ proc run_deck {path deck} {
 }
 
 # ohms of RB and RF at each corner and temperature, one deck a corner
-proc resistor_table {} {
+proc resistor_table {{corners {tt ss ff sf fs}}} {
     global out
     set table [dict create]
-    foreach corner {tt ss ff sf fs} {
+    foreach corner $corners {
         set deck "* kag_bias resistors\n[corner_models $corner]\n"
         append deck "XRB A 0 0 sky130_fd_pr__res_high_po_0p69 L=[size RB L]\n"
         append deck "XRF B 0 0 sky130_fd_pr__res_xhigh_po_0p69 L=[size RF L]\n"
@@ -446,7 +451,15 @@ proc wake_spec {corner temp vdd resistors path} {
     set rd [expr {[dict get $f rf] * [size RDX L] / [size RF L]}]
     set cc [expr {2e-15 * ([size CCX W] + 0.15) * ([size CCX L] + 0.15)}]
     set cdec [expr {[table MDCX cgg_w $corner $temp -vgs $vref -vds 0.05 -vsb 0] * [size MDCX W]}]
-    set droop [expr {($vdd - $level(D2X)) * $cc / ($cc + $cdec)}]
+    # D2's fall couples through Cc, and the sinks and the EOTA's divider
+    # discharge XR while the output device is still off
+    set load [expr {$vref / 174e3}]
+    set vsg [expr {$vdd - $level(D2X)}]
+    set node [expr {$cc + [table MOX cgg_w $corner $temp -vgs $vsg -vds [expr {$vdd - $vref}] -vsb 0] * [size MOX W] \
+        + [table ML2X cdd_w $corner $temp -vgs $vsg -vds $vsg -vsb 0] * [size ML2X W] \
+        + [table MI2X cdd_w $corner $temp -vgs 0.2 -vds 0.3 -vsb 0.5] * [size MI2X W]}]
+    set fall [expr {$node * $vsg / $first}]
+    set droop [expr {($vdd - $level(D2X)) * $cc / ($cc + $cdec) + (2 * $iflat + $load) * $fall / $cdec}]
     puts $channel [format "slow XR r %.4g c %.4g error %.4g tol 0.002" [expr {1.0 / $gm1 + $rd / 2}] $cc $droop]
     close $channel
 }
@@ -464,7 +477,7 @@ if {$wake} {
     set temp [dict get $options --temp]
     set vdd [dict get $options --vdd]
     if {[catch {
-        set resistors [resistor_table]
+        set resistors [resistor_table [list $corner]]
         set spec [file join $out wake_${corner}_${temp}_$vdd.txt]
         wake_spec $corner $temp $vdd $resistors $spec
         set result [::kagtune::wake_predict [file join $root netlist kag_bias.spice] $spec \
@@ -635,7 +648,7 @@ if {[dict get $options --margins]} {
         }
         dict set simulated $point [dict create igm $igm iflat $iflat idd $idd rows $rows]
     }
-    say "The tables' currents against ngspice at the same points (bar 10%).\n"
+    say "The tables' currents against ngspice at the same points (bar 15%, the plan's bar on the tool's predictions).\n"
     say "| point | I gm tables (uA) | I gm ngspice (uA) | error | I flat tables (uA) | I flat ngspice (uA) | error | supply ngspice (uA) |"
     say "|---|---|---|---|---|---|---|---|"
     set misses 0
@@ -644,7 +657,7 @@ if {[dict get $options --margins]} {
         set line "| [join $point { }] |"
         foreach key {igm iflat} {
             set error [expr {100 * ([dict get $f $key] / [dict get $values $key] - 1)}]
-            if {abs($error) > 10} {
+            if {abs($error) > 15} {
                 incr misses
             }
             append line [format " %.2f | %.2f | %+.1f%% |" [expr {1e6 * [dict get $f $key]}] \

@@ -25,9 +25,9 @@ is signed off. `SIGNOFF OPEN` means that every failing item stands in
 | target           | what it runs                                                         |
 |------------------|----------------------------------------------------------------------|
 | `make tables`    | the device tables at five corners and three temperatures, `build/tables` |
-| `make sizing`    | `sizing/kag_eota.tcl` and `sizing/kag_ddcc.tcl`: sizes into the schematics, prediction, margins, bench figures |
-| `make netlists`  | xschem netlists of `xschem/*.sch` into `netlist/`                    |
-| `make layouts`   | the Magic layouts of kag_ota, kag_eota and kag_ddcc under `build/layout` |
+| `make sizing`    | `sizing/kag_eota.tcl`, `sizing/kag_ddcc.tcl` and `sizing/kag_bias.tcl`: sizes into the schematics, prediction, margins, bench figures |
+| `make netlists`  | xschem netlists of `xschem/*.sch` into `netlist/`, and of the benches eota_ac, eota_lin, ddcc_ac, ddcc_thd and bias_tran into `benches/` |
+| `make layouts`   | the Magic layouts of kag_ota, kag_eota, kag_ddcc and kag_bias under `build/layout` |
 | `make check-ring`| the p-tap guard-ring check on the GDS of kag_eota and kag_ddcc       |
 
 `sh benches/crossings.sh` runs kag_eota at the crossings of the plan, outside

@@ -146,7 +146,70 @@ and the EOTA at its −36 dB budget referred by X's swing over OUT's (1 and
 prints no figure, so its rows fail as not measured, and its refusal goes to
 stderr. The cases are run by `sh tests/ddcc_thd/run_tests.sh`.
 
-## 6. Run time
+## 6. Wake bench of kag_bias
+
+bias_tran wakes kag_bias from power-down with the loads that the tile puts on
+it. VREF is held at 0.46·VDD by an ideal source behind the client's 10 kΩ
+feed. Each reference output runs through its own 0 V meter into a stand-in
+client diode. XR carries 174 kΩ to VSS in place of the EOTA's divider, cut by
+a switch while PD is high as the EOTA's own PD switch cuts it. A DDCC input
+pair's source moves by half of OUT's 125 mV swing, so a 50 MHz tone of
+62.5 mV peak around VREF draws on XR and VR through 20 fF each, the gate
+capacitance of that pair. The supply current is read through the 0 V source
+VMDD.
+
+The loads on the ports of kag_bias are listed below.
+
+| port | load |
+|---|---|
+| PD | VDD, falling to 0 V at 20 ns with a 1 ns edge |
+| VREF | 0.46·VDD through 10 kΩ |
+| IB | nfet_01v8_lvt diode to VSS, W = 2 µm, L = 0.5 µm |
+| IBT1, IBT2 | nfet_01v8_lvt diode to VSS each, W = 4 µm, L = 1 µm |
+| CB1, CB2 | pfet_01v8_lvt diode from VDD each, W = 2 µm, L = 2.45 µm |
+| XR | 174 kΩ to VSS, cut while PD is high, and 20 fF to the tone |
+| VR | 20 fF to the tone |
+
+The operating point is taken with PD at its DC value of 0 V, so the cell is
+on and its figures are the final values of the wake. The transient then runs
+from PD high to 800 ns in 0.5 ns steps, with PD falling through its middle at
+20.5 ns, and writes the five output currents and the supply current to
+`bias_tran_i.txt` and XR, VR and VREF to `bias_tran_v.txt` in its run folder.
+The figures printed are listed below.
+
+| figure | unit | meaning |
+|---|---|---|
+| `ib_ua`, `ibt1_ua`, `ibt2_ua` | µA | current out of IB, IBT1 and IBT2 at the operating point |
+| `cb1_ua`, `cb2_ua` | µA | current into CB1 and CB2 at the operating point |
+| `xr_offset_mv`, `vr_offset_mv` | mV | XR and VR against the VREF pin at the operating point |
+| `idd_ua` | µA | supply current of kag_bias, enabled |
+| `ipd_na` | nA | supply current at the first point of the transient, with PD high |
+| `t_bias_ns` | ns | from PD's edge at 20.5 ns to the time the last output enters its band for good, from the post script |
+| `xr_ripple_mv` | mV | half the peak-to-peak swing of XR over the last 40 ns, from the post script |
+| `t_bias_pred_ns` | ns | the tool's wake prediction at the run's corner, temperature and VDD, from the post script |
+| `wake_err_pct` | % | 100·(`t_bias_pred_ns` − `t_bias_ns`) / `t_bias_ns`, from the post script |
+
+The post script `checks/bias_tran.py` reads the operating-point figures from
+the run log and the two records. The band of each current is 2% of its
+operating-point value, and the band of XR and VR is 2 mV about their
+operating-point offsets, both taken against the VREF pin. The prediction
+comes from `tclsh sizing/kag_bias.tcl --wake` at the run's corner,
+temperature and VDD, which runs the tool's wake prediction on the cell's
+netlist.
+
+A dead reference prints no figure. The post script refuses a run in which an
+operating-point current is under 1 µA, a current ends the record under half
+its operating-point value, or the supply current never rises 1 µA above its
+value with PD high. It also refuses a run that never settles (an output
+enters its band only in the last 40 ns) and one whose outputs all sit inside
+their bands before PD's edge, since PD high then does not switch the
+reference off. A refusal exits with 1, and a missing, repeated, garbled or
+non-finite input with 2. Either voids the run, so no row sees a figure. The
+cases are run by `sh tests/bias_tran/run_tests.sh`, which also runs the deck
+on a stand-in of the cell whose currents wake with a 20 ns time constant, so
+that t_bias is 20 ln 50 = 78.24 ns by hand.
+
+## 7. Run time
 
 The wall time of one run of each deck is given below, for ngspice alone with
 one thread on the schematic.
