@@ -534,6 +534,14 @@ foreach point $points {
         [dict get $f rb] [expr {1e6 * [dict get $f igm]}] [expr {1e6 * [dict get $f gm]}] $ratio \
         [dict get $f rf] [expr {1e6 * [dict get $f iflat]}] $flat]
 }
+# A 1:4 beta multiplier sets gm of its unit device to 1/RB in strong
+# inversion and ln(4)/RB in weak, which bounds the tables' figure by hand.
+say [format "\ngm_times_rb = %.3f (tt, 27 C, 1.6 V; 1 in strong inversion, ln 4 = 1.386 in weak)" \
+    [expr {[dict get $typical gm] * [dict get $typical rb]}]]
+set product [expr {[dict get $typical gm] * [dict get $typical rb]}]
+if {$product < 0.9 || $product > 1.5} {
+    refuse [format "gm of MN1 times RB is %.3f at tt, outside the 1 to 1.39 of a 1:4 beta multiplier" $product]
+}
 say ""
 foreach {key label} {gm "gm of MN1" igm "constant-gm current" iflat "flat current"} {
     set values [lsort -real [dict get $spread $key]]
@@ -619,7 +627,8 @@ proc op_deck {point} {
     }
     append deck ".control\noption temp=$temp\nop\n"
     append deck "let igm = i(vmib)\nlet iflat = i(vmcb1)\nlet idd = i(vm)\n"
-    append deck "echo \"currents \$&igm \$&iflat \$&idd\"\n"
+    append deck "let gm = @m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt\[gm\]\n"
+    append deck "echo \"currents \$&igm \$&iflat \$&idd \$&gm\"\n"
     foreach line [split [::kagtune::read_text [file join $root netlist kag_bias.spice]] \n] {
         if {[regexp {^X(M\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__(\S+)} $line -> name model]} {
             set vector "@m.xdut.x[string tolower $name].msky130_fd_pr__$model"
@@ -639,23 +648,23 @@ if {[dict get $options --margins]} {
         if {[catch {run_deck [file join $out op_$name.spice] [op_deck $point]} text]} {
             refuse $text
         }
-        if {![regexp -line {^currents (\S+) (\S+) (\S+)$} $text -> igm iflat idd]} {
+        if {![regexp -line {^currents (\S+) (\S+) (\S+) (\S+)$} $text -> igm iflat idd gm]} {
             refuse "operating point at [join $point { }] printed no currents"
         }
         set rows [dict create]
         foreach {- device vds sat} [regexp -all -inline -line {^device (\S+) (\S+) (\S+)$} $text] {
             dict set rows $device [list $vds $sat]
         }
-        dict set simulated $point [dict create igm $igm iflat $iflat idd $idd rows $rows]
+        dict set simulated $point [dict create igm $igm iflat $iflat gm $gm idd $idd rows $rows]
     }
     say "The tables' currents against ngspice at the same points (bar 15%, the plan's bar on the tool's predictions).\n"
-    say "| point | I gm tables (uA) | I gm ngspice (uA) | error | I flat tables (uA) | I flat ngspice (uA) | error | supply ngspice (uA) |"
-    say "|---|---|---|---|---|---|---|---|"
+    say "| point | I gm tables (uA) | I gm ngspice (uA) | error | I flat tables (uA) | I flat ngspice (uA) | error | gm MN1 tables (uS) | gm MN1 ngspice (uS) | error | supply ngspice (uA) |"
+    say "|---|---|---|---|---|---|---|---|---|---|---|"
     set misses 0
     dict for {point values} $simulated {
         set f [dict get $figures $point]
         set line "| [join $point { }] |"
-        foreach key {igm iflat} {
+        foreach key {igm iflat gm} {
             set error [expr {100 * ([dict get $f $key] / [dict get $values $key] - 1)}]
             if {abs($error) > 15} {
                 incr misses
