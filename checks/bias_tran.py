@@ -213,7 +213,9 @@ def ripple_mv(record):
 # Prediction
 # ------------------------------------------------------------------------------
 
-def predict(script):
+# The run folder's cells.spice is the netlist that the run simulated, so
+# its wiring capacitors go into the prediction (none on a schematic).
+def predict(script, folder):
     shown = os.path.relpath(script, ROOT) if script.startswith(ROOT + os.sep) else script
     if not os.path.isfile(script):
         raise post.Unusable(f"no {shown}, so no wake prediction (--predicted NS gives one)")
@@ -225,6 +227,10 @@ def predict(script):
         if not value:
             raise post.Unusable(f"{variable} is not set, so {shown} cannot predict the wake")
         settings += [option, value]
+
+    cells = os.path.join(folder, "cells.spice")
+    if os.path.isfile(cells):
+        settings += ["--wiring", os.path.abspath(cells)]
 
     command = ["tclsh", script, "--wake"] + settings
     try:
@@ -270,7 +276,7 @@ def main(arguments):
         check_alive(finals, record)
         last, name = settle(record["time"], deviations(finals, record))
         ripple = ripple_mv(record)
-        predicted = options.predicted if options.predicted is not None else predict(options.sizing)
+        predicted = options.predicted if options.predicted is not None else predict(options.sizing, folder)
     except post.Refused as error:
         print(f"bias_tran: refused: {error}", file=sys.stderr)
         return 1

@@ -120,6 +120,23 @@ measured=$(figure t_bias_ns)
 hand=$(awk -v measured="$measured" 'BEGIN { printf "%.4g", 100 * (90 - measured) / measured }')
 check "$(figure wake_err_pct)" "$hand" "wake_err_pct = 100 (90 - t_bias) / t_bias"
 
+# a run folder with the simulated netlist passes it on as wiring
+cat > "$scratch/wiring.tcl" <<'EOF'
+if {[lrange $argv 0 7] ne {--wake --corner ss --temp -40 --vdd 1.52 --wiring}
+        || [file tail [lindex $argv 8]] ne "cells.spice"} {
+    puts stderr "unexpected arguments: $argv"
+    exit 1
+}
+puts "t_bias_pred_ns = 95"
+EOF
+wired_folder="$scratch/wired"
+cp -r "$cases/known_settle" "$wired_folder"
+printf '.subckt kag_bias VDD VSS PD VREF XR VR IB IBT1 IBT2 CB1 CB2\nCw0 NB VSS 1f\n.ends\n' > "$wired_folder/cells.spice"
+output=$("$python" "$script" --sizing "$scratch/wiring.tcl" --stop 200 "$wired_folder" 2>&1); got=$?
+outcome "the run's cells.spice given to the prediction as wiring" 0 "t_bias_pred_ns = 95"
+output=$("$python" "$script" --sizing "$scratch/wiring.tcl" --stop 200 "$run_folder" 2>&1); got=$?
+outcome "no cells.spice, no wiring" 2 "unexpected arguments: --wake --corner ss --temp -40 --vdd 1.52" "absent t_bias_ns"
+
 output=$(SIGNOFF_DIR="$run_folder" "$python" "$script" --sizing "$scratch/silent.tcl" --stop 200 2>&1); got=$?
 outcome "sizing script without a prediction line" 2 "expected 't_bias_pred_ns = value'" "absent t_bias_ns"
 
