@@ -611,13 +611,16 @@ dict for {name output} $outputs {
 set switches {MIP MIN MH MSF MSC1 MSC2 MTNX MTPX MTNV MTPV}
 set clamps {MSP MSN MSC MSU MCP MCN MCF1 MCF2 MCF3 MCD1 MCD2 MKD MD2X MD2V}
 set capacitors {MKC MDCX MDCV}
-proc op_deck {point} {
+proc op_deck {point {share ""}} {
     global root fraction
+    if {$share eq ""} {
+        set share $fraction
+    }
     lassign $point corner temp vdd
     set deck "* kag_bias operating point\n[corner_models $corner]\n"
     append deck ".include [file join $root netlist kag_bias.spice]\n"
     append deck "XDUT VDDC 0 0 VREF XR VR IB IBT1 IBT2 CB1 CB2 kag_bias\n"
-    append deck "VDD VDD 0 $vdd\nVM VDD VDDC 0\nVREF VREF 0 [expr {$fraction * $vdd}]\nRXR XR 0 174k\n"
+    append deck "VDD VDD 0 $vdd\nVM VDD VDDC 0\nVREF VREF 0 [expr {$share * $vdd}]\nRXR XR 0 174k\n"
     append deck "VMIB IB IBL 0\nXLIB IBL IBL 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1\n"
     foreach name {IBT1 IBT2} {
         append deck "VM$name $name ${name}L 0\nXL$name ${name}L ${name}L 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1\n"
@@ -628,6 +631,8 @@ proc op_deck {point} {
     append deck ".control\noption temp=$temp\nop\n"
     append deck "let igm = i(vmib)\nlet iflat = i(vmcb1)\nlet idd = i(vm)\n"
     append deck "let gm = @m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt\[gm\]\n"
+    append deck "let xr = 1000 * (v(xr) - v(vref))\nlet vr = 1000 * (v(vr) - v(vref))\n"
+    append deck "echo \"offsets \$&xr \$&vr\"\n"
     append deck "echo \"currents \$&igm \$&iflat \$&idd \$&gm\"\n"
     foreach line [split [::kagtune::read_text [file join $root netlist kag_bias.spice]] \n] {
         if {[regexp {^X(M\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__(\S+)} $line -> name model]} {
@@ -676,6 +681,30 @@ if {[dict get $options --margins]} {
         say $line
     }
     say "\ncurrent_prediction_misses = $misses"
+
+    # XR and VR against the VREF pin over VREF's range
+    say "\nXR and VR against the VREF pin at both ends of the VREF range (mV; bar 5). The bench runs at [format %.2f $fraction] VDD.\n"
+    say "| point | VREF / VDD | XR offset | VR offset |"
+    say "|---|---|---|---|"
+    set offset_misses 0
+    foreach point [concat $crossings [list {ff 125 1.68}]] {
+        foreach share $vref_range {
+            set name "[join $point _]_$share"
+            if {[catch {run_deck [file join $out op_$name.spice] [op_deck $point $share]} text]} {
+                refuse $text
+            }
+            if {![regexp -line {^offsets (\S+) (\S+)$} $text -> xr vr]} {
+                refuse "operating point at [join $point { }], VREF $share VDD, printed no offsets"
+            }
+            foreach value [list $xr $vr] {
+                if {abs($value) > 5} {
+                    incr offset_misses
+                }
+            }
+            say [format "| %s | %.2f | %+.2f | %+.2f |" [join $point { }] $share $xr $vr]
+        }
+    }
+    say "\noffset_misses = $offset_misses"
 
     say "\nVDS - VDSAT of each saturated device at the 1.52 V crossings (mV; bar 50). Switches sit in triode and clamps and start-up devices are off by design; MOS capacitors are left out.\n"
     say "| device | model | [join [lmap c $crossings {join $c { }}] { | }] |"

@@ -1,6 +1,6 @@
 # kag_bias sizing report
 
-Written by `tclsh sizing/kag_bias.tcl --report` on 2026-12-23 at commit 4b8324f (schematic netlist, tables of `make tables`), and copied here unchanged below this paragraph; `make sizing` writes it again into build/sizing.
+Written by `tclsh sizing/kag_bias.tcl --report` on 2026-12-23 at commit bed46a8 (schematic netlist, tables of `make tables`), and copied here unchanged below this paragraph; `make sizing` writes it again into build/sizing.
 
 ## Reference currents at the 45 points, from the tables
 
@@ -85,6 +85,19 @@ The tables' currents against ngspice at the same points (bar 15%, the plan's bar
 | ff 125 1.52 | 13.38 | 14.93 | -10.4% | 10.32 | 11.46 | -10.0% | 127.48 | 134.94 | -5.5% | 231.2 |
 
 current_prediction_misses = 0
+
+XR and VR against the VREF pin at both ends of the VREF range (mV; bar 5). The bench runs at 0.46 VDD.
+
+| point | VREF / VDD | XR offset | VR offset |
+|---|---|---|---|
+| ss -40 1.52 | 0.40 | +0.54 | +0.08 |
+| ss -40 1.52 | 0.55 | -0.37 | -0.42 |
+| ff 125 1.52 | 0.40 | +2.55 | +1.26 |
+| ff 125 1.52 | 0.55 | +1.41 | +0.79 |
+| ff 125 1.68 | 0.40 | +2.61 | +1.45 |
+| ff 125 1.68 | 0.55 | +1.38 | +0.95 |
+
+offset_misses = 0
 
 VDS - VDSAT of each saturated device at the 1.52 V crossings (mV; bar 50). Switches sit in triode and clamps and start-up devices are off by design; MOS capacitors are left out.
 
