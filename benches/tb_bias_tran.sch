@@ -198,5 +198,22 @@ wrdata bias_tran_v.txt v(xr) v(vr) v(vref)
 let supply = i(vmdd)
 let ipd_na = 1e9 * supply[0]
 echo ipd_na = $&ipd_na
+
+* least ratio of a current at the end of the wake to its enabled value,
+* low for a reference that never started
+let last = length(time) - 1
+let ib_end = i(vmib)
+let ibt1_end = i(vmibt1)
+let ibt2_end = i(vmibt2)
+let cb1_end = i(vmcb1)
+let cb2_end = i(vmcb2)
+let ratios = vector(5)
+let ratios[0] = ib_end[last] / (1e-6 * op1.ib_ua)
+let ratios[1] = ibt1_end[last] / (1e-6 * op1.ibt1_ua)
+let ratios[2] = ibt2_end[last] / (1e-6 * op1.ibt2_ua)
+let ratios[3] = cb1_end[last] / (1e-6 * op1.cb1_ua)
+let ratios[4] = cb2_end[last] / (1e-6 * op1.cb2_ua)
+let alive_pct = 100 * vecmin(ratios)
+echo alive_pct = $&alive_pct
 .endc
 "}

@@ -277,9 +277,12 @@ def main(arguments):
         last, name = settle(record["time"], deviations(finals, record))
         ripple = ripple_mv(record)
         predicted = options.predicted if options.predicted is not None else predict(options.sizing, folder)
+    # A refused run prints no wake figure, so its rows have no value, but
+    # exits 0: a failing post voids the whole run, and the deck's own
+    # alive_pct must still reach its row to fail there.
     except post.Refused as error:
         print(f"bias_tran: refused: {error}", file=sys.stderr)
-        return 1
+        return 0
     except post.Unusable as error:
         print(f"bias_tran: cannot check: {error}", file=sys.stderr)
         return 2

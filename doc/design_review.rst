@@ -53,8 +53,10 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
        current under 1 µA, a current that ends under half its final value,
        or a supply current that never rises), so each of its rows fails;
        cases ``dead_op``, ``dead_end`` and ``dead_supply`` in
-       ``tests/cases/bias_tran``; the start-up fault ``startup_removed`` (MSU of
-       kag_bias removed) runs on bias_tran; the tile's wake bench with the
+       ``tests/cases/bias_tran``; the deck's own ``alive_pct`` (least ratio
+       of a current at the wake's end to its enabled value) fails its 98%
+       rows instead; the start-up fault ``startup_removed`` (MSU of kag_bias
+       removed) is caught on ``alive``; the tile's wake bench with the
        enabled run in the same deck is the tile step (``kagtune:spec:wake``)
    * - R6
      - planted faults are not the six named
@@ -62,8 +64,9 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
      - six ``[[fault]]`` entries, each with its part
      - faults check: Rconv halved on ``r_hi_1mhz``, nfet table for a pfet on
        ``lookup-6.1``, guard ring deleted on ``make check-ring``, start-up
-       device removed on kag_bias's ``t_bias`` row (bias_tran finds a dead
-       reference and prints no figure); its entry on the tile's
+       device removed on kag_bias's ``alive`` row (bias_tran finds a dead
+       reference: no wake figure, and ``alive_pct`` near zero); its entry on
+       the tile's
        ``spec:wake`` and the other two faults wait for their cells
        (``project:fault_*``)
    * - R7

@@ -28,7 +28,13 @@ namespace eval bias {
     variable m4_space   0.30
     variable wide_space 0.40
 
+    # column grid (um) and how many times a stranded column may widen
+    # the span by one pitch
+    variable pitch      [expr {$::lib::column_w + $m3_space}]
+    variable widen_most 8
+
     variable span {}
+    variable ties {}
 }
 
 # ==============================================================
@@ -189,8 +195,18 @@ proc bias::near {a b space} {
                   $ay0 < $by1 + $space && $by0 < $ay1 + $space}]
 }
 
-# Shapes that lib::route_columns draws for a column of net at x
-proc bias::column_shapes {net x} {
+# Features of net that its column reaches
+proc bias::reached {net} {
+    set reached {}
+    foreach f $::lib::features {
+        if {[dict get $f net] eq $net && [dict get $f kind] ni {ring ntap ptap iso strip}} {lappend reached $f}
+    }
+    return $reached
+}
+
+# Shapes that lib::route_columns draws for a column at x reaching the
+# given features
+proc bias::column_shapes {reached x} {
     set th [expr {[lib::iu $::lib::track_w] / 2}]
     set ext [lib::iu 0.05]
     set v1 [expr {[lib::iu $::lib::via1_w] / 2}]
@@ -199,8 +215,7 @@ proc bias::column_shapes {net x} {
     set m4 [lib::iu 0.2]
     set out {}
     set ys {}
-    foreach f $::lib::features {
-        if {[dict get $f net] ne $net || [dict get $f kind] in {ring ntap ptap iso strip}} continue
+    foreach f $reached {
         lassign [dict get $f rect] fx0 fy0 fx1 fy1
         set yc [expr {($fy0 + $fy1) / 2}]
         lappend ys $yc
@@ -226,30 +241,47 @@ proc bias::column_shapes {net x} {
     return $out
 }
 
-proc bias::clear {net candidate} {
-    foreach item $candidate {
+# Other nets' shapes level with a column's shapes: a column's shapes
+# keep their heights wherever it goes, so only these can come near
+proc bias::obstacles {net shapes} {
+    set found {}
+    foreach item $shapes {
         lassign $item layer r
+        lassign $r x0 y0 x1 y1
         if {![info exists ::bias::shapes($layer)]} continue
         foreach shape $::bias::shapes($layer) {
             lassign $shape other q space
-            if {$other ne $net && [bias::near $r $q $space]} {return 0}
+            lassign $q qx0 qy0 qx1 qy1
+            if {$other ne $net && $qy0 < $y1 + $space && $y0 < $qy1 + $space} {
+                lappend found [list $layer $q $space]
+            }
+        }
+    }
+    return [lsort -unique $found]
+}
+
+proc bias::clear {shapes obstacles} {
+    foreach item $shapes {
+        lassign $item layer r
+        foreach obstacle $obstacles {
+            lassign $obstacle level q space
+            if {$level eq $layer && [bias::near $r $q $space]} {return 0}
         }
     }
     return 1
 }
 
-# x window (internal units) where a column of net keeps the wires of
-# its straps and heads off other nets' shapes on their levels, and
-# stays clear of a MIM beside its span
-proc bias::window {net} {
+# x window (internal units) where a column of net reaching the given
+# features keeps the wires of its straps and heads off other nets'
+# shapes on their levels, and stays clear of a MIM beside its span
+proc bias::window {net reached} {
     set th [expr {[lib::iu $::lib::track_w] / 2}]
     set reach [expr {[lib::iu $::lib::via2_w] / 2 + [lib::iu 0.05]}]
     set space [lib::iu $::bias::m2_space]
     set cw [expr {[lib::iu $::lib::column_w] / 2}]
     lassign $::bias::span lo hi
     set ys {}
-    foreach f $::lib::features {
-        if {[dict get $f net] ne $net || [dict get $f kind] in {ring ntap ptap iso strip}} continue
+    foreach f $reached {
         lassign [dict get $f rect] fx0 fy0 fx1 fy1
         set yc [expr {($fy0 + $fy1) / 2}]
         lappend ys $yc
@@ -279,9 +311,56 @@ proc bias::window {net} {
     return [list $lo $hi]
 }
 
-# Every net joined across rows gets a met3 column. Nets with the
-# narrowest windows go first, each at the free x nearest the middle of
-# its shapes, searched over the whole span.
+# Free x for a column nearest wish, or "". Grid places come first, so
+# that the columns pack at their pitch and leave no slivers too narrow
+# for another column; a finer place is taken only when no grid place
+# is free.
+proc bias::free_place {net reached wish} {
+    set step [lib::iu 0.05]
+    set pitch [lib::iu $::bias::pitch]
+    lassign $::bias::span left right
+    set obstacles [bias::obstacles $net [bias::column_shapes $reached $wish]]
+
+    # grid places
+    set places {}
+    for {set x $left} {$x <= $right} {incr x $pitch} {lappend places [list $x [expr {abs($x - $wish)}]]}
+    foreach place [lsort -integer -index 1 $places] {
+        set x [lindex $place 0]
+        if {[bias::clear [bias::column_shapes $reached $x] $obstacles]} {return $x}
+    }
+
+    # fine places
+    for {set d 0} {$wish - $d >= $left || $wish + $d <= $right} {incr d $step} {
+        foreach x [list [expr {$wish - $d}] [expr {$wish + $d}]] {
+            if {$x < $left || $x > $right} continue
+            if {[bias::clear [bias::column_shapes $reached $x] $obstacles]} {return $x}
+        }
+    }
+    return ""
+}
+
+# Track of a strap's rail nearest the strap, in its own row if the row
+# has one
+proc bias::rail_track {strap} {
+    set net [dict get $strap net]
+    lassign [dict get $strap rect] x0 y0 x1 y1
+    set candidates {}
+    foreach f $::lib::features {
+        if {[dict get $f net] ne $net || [dict get $f kind] ne "track"} continue
+        lassign [dict get $f rect] tx0 ty0 tx1 ty1
+        lappend candidates [list [expr {[dict get $f row] ne [dict get $strap row]}] \
+                                 [expr {abs($ty0 + $ty1 - $y0 - $y1)}] $f]
+    }
+    if {![llength $candidates]} {error "a gate on $net in row [dict get $strap row] has no $net track to tie to"}
+    return [lindex [lsort -integer -index 0 [lsort -integer -index 1 $candidates]] 0 2]
+}
+
+# Every net joined across rows gets a met3 column, at the free place
+# nearest the middle of its shapes, and so does a gate on a rail, joined
+# to a track of that rail. The most constrained go first: the narrowest
+# window, then the tallest column, then by name. A column left with no
+# place is moved to the front and the columns are placed again; one
+# stranded a second time is returned, with no column placed.
 proc bias::place_columns {} {
     set step [lib::iu 0.05]
 
@@ -292,39 +371,122 @@ proc bias::place_columns {} {
         if {[dict get $f kind] in {track strap term}} {bias::keep $net m2 [dict get $f rect]}
         if {$net ni {VSS VDD} && [dict get $f kind] ni {ring ntap ptap iso strip}} {dict incr count $net}
     }
-    set order {}
+
+    # columns of nets, and ties of gates on a rail
+    set columns [dict create]
     dict for {net n} $count {
-        if {$n < 2} continue
-        lassign [bias::window $net] lo hi
-        lappend order [list $net [expr {$hi - $lo}] $lo $hi]
+        if {$n > 1} {dict set columns $net [dict create net $net reached [bias::reached $net] tie 0]}
+    }
+    set index 0
+    foreach f $::lib::features {
+        if {[dict get $f kind] ne "strap" || [dict get $f net] ni {VSS VDD}} continue
+        set reached [list $f [bias::rail_track $f]]
+        dict set columns "[dict get $f net] gate [incr index]" [dict create net [dict get $f net] reached $reached tie 1]
     }
 
-    lassign $::bias::span left right
-    foreach item [lsort -integer -index 1 $order] {
-        lassign $item net width lo hi
+    # wish, window and height of each column
+    set order {}
+    dict for {name column} $columns {
+        set net [dict get $column net]
+        set reached [dict get $column reached]
+        lassign [bias::window $net $reached] lo hi
         set xs {}
-        foreach f $::lib::features {
-            if {[dict get $f net] ne $net || [dict get $f kind] in {ring ntap ptap iso strip}} continue
+        set ys {}
+        foreach f $reached {
             lassign [dict get $f rect] x0 y0 x1 y1
             lappend xs [expr {($x0 + $x1) / 2}]
+            lappend ys [expr {($y0 + $y1) / 2}]
         }
         set wish [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
         if {$lo <= $hi} {set wish [expr {max($lo, min($hi, $wish))}]}
         set wish [expr {$step * round(double($wish) / $step)}]
-        set found ""
-        for {set d 0} {$found eq "" && ($wish - $d >= $left || $wish + $d <= $right)} {incr d $step} {
-            foreach x [list [expr {$wish - $d}] [expr {$wish + $d}]] {
-                if {$x < $left || $x > $right} continue
-                if {[bias::clear $net [bias::column_shapes $net $x]]} {
-                    set found $x
-                    break
-                }
-            }
-        }
-        if {$found eq ""} {error "net $net: no free place for its column"}
-        foreach shape [bias::column_shapes $net $found] {bias::keep $net {*}$shape}
-        lib::column $net [expr {$found * $::lib::grid}]
+        dict set columns $name wish $wish
+        lappend order [list $name [expr {$hi - $lo}] [expr {[lib::most $ys] - [lib::least $ys]}]]
     }
+
+    # most constrained first
+    set order [lsort -integer -index 1 [lsort -integer -decreasing -index 2 [lsort -index 0 $order]]]
+    set order [lmap item $order {lindex $item 0}]
+
+    # a column with no place among the rows' own wires has none in any
+    # order, nor in a wider span
+    foreach name $order {
+        set column [dict get $columns $name]
+        if {[bias::free_place [dict get $column net] [dict get $column reached] [dict get $column wish]] eq ""} {
+            error "net $name: no place for its column even with no other column placed"
+        }
+    }
+
+    # place, moving a stranded column to the front
+    set fixed [array get ::bias::shapes]
+    set first {}
+    while 1 {
+        array unset ::bias::shapes
+        array set ::bias::shapes $fixed
+        set placed {}
+        set stranded ""
+        set sequence $first
+        foreach name $order {
+            if {$name ni $first} {lappend sequence $name}
+        }
+        foreach name $sequence {
+            set net [dict get $columns $name net]
+            set reached [dict get $columns $name reached]
+            set x [bias::free_place $net $reached [dict get $columns $name wish]]
+            if {$x eq ""} {
+                set stranded $name
+                break
+            }
+            foreach shape [bias::column_shapes $reached $x] {bias::keep $net {*}$shape}
+            lappend placed $name $x
+        }
+        if {$stranded eq ""} break
+        if {$stranded in $first} {return $stranded}
+        set first [linsert $first 0 $stranded]
+    }
+    set ::bias::ties {}
+    foreach {name x} $placed {
+        set net [dict get $columns $name net]
+        if {[dict get $columns $name tie]} {
+            lappend ::bias::ties [list $net $x [dict get $columns $name reached]]
+        } else {
+            lib::column $net [expr {$x * $::lib::grid}]
+        }
+    }
+    return ""
+}
+
+# Columns of the gates on a rail, each drawn by lib::route_columns on
+# just the strap and track that it joins
+proc bias::route_ties {} {
+    set features $::lib::features
+    set columns $::lib::columns
+    foreach tie $::bias::ties {
+        lassign $tie net x reached
+        set ::lib::features $reached
+        set ::lib::columns [list [list $net $x]]
+        lib::route_columns
+    }
+    set ::lib::features $features
+    set ::lib::columns $columns
+}
+
+# Widening (internal units) of the east-aligned rows' room that moves
+# the ring's east side one pitch out, whatever bounds it now
+proc bias::widening {} {
+    set left 0
+    foreach name $::lib::rows {
+        if {[dict exists $::lib::row($name) align]} continue
+        set left [expr {min($left, [lindex [dict get $::lib::row($name) solid] 0])}]
+    }
+    set edge $left
+    foreach name $::lib::rows {
+        if {![dict exists $::lib::row($name) align] || [dict get $::lib::row($name) align] ne "right"} continue
+        lassign [dict get $::lib::row($name) solid] x0 y0 x1 y1
+        set edge [expr {max($edge, $left + [dict get $::lib::row($name) room] + $x1 - $x0)}]
+    }
+    lassign [dict get $::lib::ring e] ex0
+    return [expr {$ex0 - [lib::iu $::lib::tap_gap] + [lib::iu $::bias::pitch] - $edge}]
 }
 
 # ==============================================================
@@ -363,9 +525,13 @@ proc bias::tie_heads {} {
 # Generator
 # ==============================================================
 
-# a failed step must fail the make rule, and Magic exits 0 by itself
-if {[catch {
+# Cell drawn with extra (internal units) of room east of the MIMs, up
+# to its columns. Returns the net stranded without a column, the cell
+# left to discard, or "" with every column placed.
+proc bias::generate {extra} {
     lib::start kag_bias $::bias::netlist kag_bias
+    set ::lib::outline ""
+    array unset ::bias::shapes
 
     # beta multiplier, 1:4 in common centroid
     lib::mos_row beta {D XMN2A XMN2B XMN1 XMN1 XMN2C XMN2D D} \
@@ -392,7 +558,7 @@ if {[catch {
         set mim [lib::mim_cell [dict get $dev model] [lib::param $inst w] [lib::param $inst l]]
     }
     lassign [dict get $::lib::geom($mim) solid] mx0 my0 mx1 my1
-    set room [expr {($mx1 - $mx0) * $::lib::grid + $::bias::cap_edge + $::bias::cap_gap - $::lib::tap_gap}]
+    set room [expr {($mx1 - $mx0 + $extra) * $::lib::grid + $::bias::cap_edge + $::bias::cap_gap - $::lib::tap_gap}]
     set group_x {res_dx res_zx pair_x switch_n start}
     set group_v {res_dv res_zv pair_v flat flat_n}
     lib::res_row res_dx XRDX
@@ -454,7 +620,26 @@ if {[catch {
 
     # columns anywhere inside the ring
     set ::bias::span [list [expr {$wx1 + $margin}] [expr {$ex0 - $margin}]]
-    bias::place_columns
+    return [bias::place_columns]
+}
+
+# a failed step must fail the make rule, and Magic exits 0 by itself
+if {[catch {
+    # widen the span until every column has a place; a stranded
+    # attempt's cell is dropped from memory, so that the next starts empty
+    set extra 0
+    for {set widened 0} {1} {incr widened} {
+        set stranded [bias::generate $extra]
+        if {$stranded eq ""} break
+        if {$widened == $::bias::widen_most} {
+            error "net $stranded: no free place for its column, span widened $widened times"
+        }
+        set extra [expr {$extra + [bias::widening]}]
+        puts [format "kag_bias: net %s has no place for its column, room east of the MIMs widened by %.2f um" \
+                  $stranded [expr {$extra * $::lib::grid}]]
+        cellname delete kag_bias
+    }
+    bias::route_ties
     lib::route_columns
 
     lib::pins

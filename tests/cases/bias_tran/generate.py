@@ -188,31 +188,31 @@ case("just_inside", "IBT2 ends 1.98% low: t_bias = 10 ln(0.9802 / 0.0002) = 84.9
      ["0", "ibt2 settles last", "t_bias_ns = "],
      currents={"ibt2": {"short": 0.0198}})
 case("just_outside", "IBT2 ends 2.02% low, outside its band for good",
-     ["1", "never settles", "ibt2", absent],
+     ["0", "never settles", "ibt2", absent],
      currents={"ibt2": {"short": 0.0202}})
 case("xr_outside", "XR ends 2.1 mV above its op final",
-     ["1", "never settles", "xr", absent],
+     ["0", "never settles", "xr", absent],
      xr={"error_mv": 2.1, "ripple_mv": 0.0})
 case("settles_late", "IB at tau 40 ns enters its band at 20.5 + 40 ln 50 = 177 ns, inside the last 40 ns",
-     ["1", "never settles within the record", "ib enters its band only at 17", absent],
+     ["0", "never settles within the record", "ib enters its band only at 17", absent],
      currents={"ib": {"tau": 40e-9}})
 case("slow_ramp", "every current ramps over 300 ns from PD's edge, 60% up at the end",
-     ["1", "never settles", absent],
+     ["0", "never settles", absent],
      currents={name: {"ramp": 300e-9} for name in FINALS})
 case("no_power_down", "every output at its op final from t = 0, PD ignored",
-     ["1", "before PD's edge", absent],
+     ["0", "before PD's edge", absent],
      currents={name: {"awake": True} for name in FINALS},
      xr={"awake": True, "ripple_mv": 0.8}, vr={"awake": True})
 
 # dead reference
 case("dead_op", "op currents of 0.4 uA",
-     ["1", "dead reference: op current below 1 uA", "ib 0.4 uA", absent],
+     ["0", "dead reference: op current below 1 uA", "ib 0.4 uA", absent],
      finals={f"{name}_ua": "0.4" for name in FINALS})
 case("dead_end", "IBT1 wakes, then sags to 40% of its op final at the end",
-     ["1", "dead reference: current at the end below half its op final", "ibt1", absent],
+     ["0", "dead reference: current at the end below half its op final", "ibt1", absent],
      currents={"ibt1": {"sag": 0.4}})
 case("dead_supply", "supply current held at its PD-high 2 nA",
-     ["1", "dead reference: supply current never rises", absent],
+     ["0", "dead reference: supply current never rises", absent],
      supply="flat")
 
 # bad inputs

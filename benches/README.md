@@ -184,6 +184,7 @@ The figures printed are listed below.
 | `xr_offset_mv`, `vr_offset_mv` | mV | XR and VR against the VREF pin at the operating point |
 | `idd_ua` | µA | supply current of kag_bias, enabled |
 | `ipd_na` | nA | supply current at the first point of the transient, with PD high |
+| `alive_pct` | % | least ratio of an output current at the transient's end to its operating-point value |
 | `t_bias_ns` | ns | from PD's edge at 20.5 ns to the time the last output enters its band for good, from the post script |
 | `xr_ripple_mv` | mV | half the peak-to-peak swing of XR over the last 40 ns, from the post script |
 | `t_bias_pred_ns` | ns | the tool's wake prediction at the run's corner, temperature and VDD, from the post script |
@@ -195,16 +196,20 @@ operating-point value, and the band of XR and VR is 2 mV about their
 operating-point offsets, both taken against the VREF pin. The prediction
 comes from `tclsh sizing/kag_bias.tcl --wake` at the run's corner,
 temperature and VDD, which runs the tool's wake prediction on the cell's
-netlist.
+netlist. The prediction takes the wiring capacitors of the run's own
+netlist, `cells.spice` in the run folder, where there is one.
 
-A dead reference prints no figure. The post script refuses a run in which an
+A dead reference prints no figure from the post script, and the deck's own
+`alive_pct` falls far under its 98% row, so the start-up fault fails a row
+rather than leaving it without a value. The post script refuses a run in which an
 operating-point current is under 1 µA, a current ends the record under half
 its operating-point value, or the supply current never rises 1 µA above its
 value with PD high. It also refuses a run that never settles (an output
 enters its band only in the last 40 ns) and one whose outputs all sit inside
 their bands before PD's edge, since PD high then does not switch the
-reference off. A refusal exits with 1, and a missing, repeated, garbled or
-non-finite input with 2. Either voids the run, so no row sees a figure. The
+reference off. A refusal prints its reason and exits with 0, since a failing
+post script voids the whole run and the deck's `alive_pct` must still reach
+its row; a missing, repeated, garbled or non-finite input exits with 2. The
 cases are run by `sh tests/bias_tran/run_tests.sh`, which also runs the deck
 on a stand-in of the cell whose currents wake with a 20 ns time constant, so
 that t_bias is 20 ln 50 = 78.24 ns by hand.
