@@ -30,5 +30,9 @@ is signed off. `SIGNOFF OPEN` means that every failing item stands in
 | `make layouts`   | the Magic layouts of kag_ota, kag_eota, kag_ddcc and kag_bias under `build/layout` |
 | `make check-ring`| the p-tap guard-ring check on the GDS of kag_eota and kag_ddcc       |
 
-`sh benches/crossings.sh` runs kag_eota at the crossings of the plan, outside
-CI (`doc/crossings.md`).
+`sh benches/crossings.sh` runs kag_eota, and `sh benches/crossings_bias.sh`
+kag_bias's bias_tran bench, at the crossings of the plan, outside CI
+(`doc/crossings.md`).
+
+The bench decks run VREF at 0.46 VDD, fed through 10 kΩ. kag_bias accepts
+0.40 to 0.55 VDD; the resized kag_eota and kag_ddcc settle the level.

@@ -4,26 +4,28 @@
 
 CI must end within 60 minutes on a 2-core machine, fault runs included. The
 stage times below come from one run of `.ci/run` on a clean clone with an
-empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-22 at
-commit c199fc4 (kag_ddcc laid out, with its ddcc_ac and ddcc_thd rows). The
-machine ran other jobs on its other cores at the same time. Each stage
-prints its own elapsed time.
+empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-23 at
+commit 1fa83d9 (kag_bias laid out, with its bias_tran rows and start-up
+fault). The machine ran other jobs on its other cores at the same time. Each
+stage prints its own elapsed time. The whole run took 22 minutes.
 
 | stage | content | time (s) |
 |---|---|---|
-| install | apt packages present, tool check, KLayout module check | 5 |
-| test-tool | tcltest of the tool (THD included), the device tables built from nothing at 5 corners and 3 temperatures | 167 |
-| test-checks | sizing reruns and schematic compare (kag_eota: range table, margins at 4 crossings; kag_ddcc: headroom budget, margins at 2 crossings, ddcc_ac at 4 points, about 60 s), the three layouts, prediction checks, case runners, guard-ring unit tests | 362 |
-| check-ring | ring check on the GDS of kag_eota and kag_ddcc | 38 |
-| signoff: drc, lvs, pex, rebuilt, lock | three cells, seven rebuilt views | 38 |
-| signoff: spec | eota_ac, eota_r, eota_share, eota_lin, ddcc_ac (5 points) and ddcc_thd (3 points) at their rows' corners, extracted | 399 |
-| signoff: faults | nfet table for a pfet, Rconv halved, the two guard rings opened, THD bins shifted | 224 |
-| total | | 1196 |
+| install | apt packages present, tool check, KLayout module check | 4 |
+| test-tool | tcltest of the tool (THD and wake included), the device tables built from nothing at 5 corners and 3 temperatures | 147 |
+| test-checks | sizing reruns and schematic compare (kag_eota, kag_ddcc, and kag_bias with its 45 points and three operating points, about 50 s), the four layouts, prediction checks, case runners (kag_bias's sizing refusals about 155 s, bias_tran's cases and stand-in about 10 s), guard-ring unit tests | 590 |
+| check-ring | ring check on the GDS of kag_eota and kag_ddcc | 34 |
+| signoff: drc, lvs, pex, rebuilt, lock | four cells, nine rebuilt views | 57 |
+| signoff: spec | eota_ac, eota_r, eota_share, eota_lin, ddcc_ac (5 points), ddcc_thd (3 points) and bias_tran (4 points) at their rows' corners, extracted | 363 |
+| signoff: faults | nfet table for a pfet, Rconv halved, the two guard rings opened, THD bins shifted, start-up device removed | 183 |
+| total | | 1318 |
 
-Against the run at commit aa9d4bb (661 s, two cells), kag_ddcc added about
-9 minutes: its sizing stage, its layout in the test and fault builds, its
-ring check and fault, five ddcc_ac runs on the extracted cell (about 40 s
-each on one core) and three ddcc_thd runs (about 140 s each).
+Against the run at commit c199fc4 (1196 s), kag_bias added about 2 minutes:
+its sizing in check-sizing, its refusal cases (most of the time, four cases
+solving all 45 points before their output is refused), its layout, and four
+bias_tran runs with their post script and the tool's prediction. The spec
+and fault stages were shorter than in that run, as the other jobs on the
+machine differed.
 
 ## 2. One run of each bench kind
 

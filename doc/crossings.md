@@ -82,6 +82,9 @@ header widened to 48 µm, VDP sits 24 mV under VDD there and the same run
 shows no creep (IB within 0.3% of final from 100 ns on). RB was lengthened
 from 15 to 16 µm to bring the tt current back to 10 µA. The case is kept
 as the rows `t_bias_fast_cold` and `wake_err_fast_cold` of `signoff/bias.toml`.
+On the extracted cell that point still wakes in 236 ns, with CB1 and CB2
+creeping 2.4% at constant terminal voltages, and both rows stand in
+`signoff/pending` with their figures.
 
 The table gives the enabled currents of IB, IBT1 and CB1, XR's offset against
 the VREF pin and its ripple, the supply current enabled and in power-down,
