@@ -65,9 +65,8 @@ wait
 # Figures
 # --------------------------------------------------------------
 
-# The checks run one at a time because every prediction writes into
-# build/sizing/bias under a name of corner, temp and vdd alone, which
-# the opposed crossings share with their own-passive twins.
+# The checks run one at a time, each predicting the wake with the
+# crossing's own passives.
 for crossing in $crossings; do
     IFS=, read -r process temp vdd passives <<EOF2
 $crossing
@@ -79,7 +78,7 @@ EOF2
 
     status=0
     (cd "$root" && SIGNOFF_DIR= SIGNOFF_PROCESS=$process SIGNOFF_TEMP=$temp SIGNOFF_VDD=$vdd \
-        python3 checks/bias_tran.py "$folder" > "$folder/check.out" 2> "$folder/check.err") || status=$?
+        python3 checks/bias_tran.py --passives "$passives" "$folder" > "$folder/check.out" 2> "$folder/check.err") || status=$?
     echo "$name check_exit $status"
     sed -n "s/^\([a-z0-9_]*\) = \([^ ]*\)$/$name \1 \2/p" "$folder/check.out"
     sed "s/^/$name says /" "$folder/check.err"

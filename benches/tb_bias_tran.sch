@@ -162,6 +162,10 @@ C {devices/code_shown.sym} 1400 -620 0 0 {name=CONTROL only_toplevel=false value
 * OUT's 125 mV swing and reaches XR and VR through the gate's 20 fF. Each
 * current output runs through its own meter into a stand-in client diode.
 .param vref = \{0.46 * vdd\}
+* Gear integration: with the trapezoidal rule the output currents crept
+* 2.4% over 600 ns at ff -40 C 1.68 V at constant node voltages, which the
+* same run with gear does not show.
+.option method=gear
 SXR XR_LOAD VSS VSS PD sw_divider
 .model sw_divider sw vt=\{-vdd / 2\} vh=0.05 ron=1 roff=1e12
 

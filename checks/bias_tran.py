@@ -215,7 +215,7 @@ def ripple_mv(record):
 
 # The run folder's cells.spice is the netlist that the run simulated, so
 # its wiring capacitors go into the prediction (none on a schematic).
-def predict(script, folder):
+def predict(script, folder, passives=None):
     shown = os.path.relpath(script, ROOT) if script.startswith(ROOT + os.sep) else script
     if not os.path.isfile(script):
         raise post.Unusable(f"no {shown}, so no wake prediction (--predicted NS gives one)")
@@ -228,6 +228,8 @@ def predict(script, folder):
             raise post.Unusable(f"{variable} is not set, so {shown} cannot predict the wake")
         settings += [option, value]
 
+    if passives:
+        settings += ["--passives", passives]
     cells = os.path.join(folder, "cells.spice")
     if os.path.isfile(cells):
         settings += ["--wiring", os.path.abspath(cells)]
@@ -259,6 +261,7 @@ def main(arguments):
     parser.add_argument("--predicted", type=float, metavar="NS")
     parser.add_argument("--sizing", default=SIZING, metavar="SCRIPT")
     parser.add_argument("--stop", type=float, default=STOP, metavar="NS")
+    parser.add_argument("--passives", metavar="SIDE")
     parser.add_argument("folder", nargs="?")
     options = parser.parse_args(arguments)
 
@@ -276,7 +279,7 @@ def main(arguments):
         check_alive(finals, record)
         last, name = settle(record["time"], deviations(finals, record))
         ripple = ripple_mv(record)
-        predicted = options.predicted if options.predicted is not None else predict(options.sizing, folder)
+        predicted = options.predicted if options.predicted is not None else predict(options.sizing, folder, options.passives)
     # A refused run prints no wake figure, so its rows have no value, but
     # exits 0: a failing post voids the whole run, and the deck's own
     # alive_pct must still reach its row to fail there.

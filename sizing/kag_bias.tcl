@@ -9,7 +9,7 @@ package require kagtune
 
 set options [dict create --out [file join $root build sizing bias] --schematics 1 --margins 1 \
     --report "" --tables "" --vref 0.46 --override "" --output "" \
-    --corner tt --temp 27 --vdd 1.6 --wiring ""]
+    --corner tt --temp 27 --vdd 1.6 --passives "" --wiring ""]
 if {[catch {::kagtune::options kag_bias.tcl $argv $options {--wake}} result]} {
     puts stderr $result
     exit 2
@@ -38,13 +38,13 @@ proc refuse {message} {
 set sizes {
     MIP   {W 1    L 1    nf 1}
     MIN   {W 1    L 0.15 nf 1}
-    MH    {W 48   L 0.5  nf 16}
+    MH    {W 12   L 0.5  nf 4}
     MN1   {W 8    L 2    nf 2}
     MN2A  {W 8    L 2    nf 2}
     MN2B  {W 8    L 2    nf 2}
     MN2C  {W 8    L 2    nf 2}
     MN2D  {W 8    L 2    nf 2}
-    RB    {L 16}
+    RB    {L 15.5}
     MP1   {W 8    L 1    nf 2}
     MP2   {W 8    L 1    nf 2}
     MSP   {W 1    L 4    nf 1}
@@ -476,9 +476,19 @@ if {$wake} {
     }
     set temp [dict get $options --temp]
     set vdd [dict get $options --vdd]
+    # --passives sets the resistor corner against the transistors'
+    # (nom for typical), as at the plan's opposed crossings
+    set side [dict get $options --passives]
+    if {$side ne ""} {
+        set side [string map {nom typical} $side]
+        if {$side ni {typical high low}} {
+            refuse "--passives [dict get $options --passives] is not one of nom, typical, high, low"
+        }
+        dict set passives $corner $side
+    }
     if {[catch {
         set resistors [resistor_table [list $corner]]
-        set spec [file join $out wake_${corner}_${temp}_$vdd.txt]
+        set spec [file join $out wake_${corner}_${temp}_${vdd}_[dict get $passives $corner].txt]
         wake_spec $corner $temp $vdd $resistors $spec
         set result [::kagtune::wake_predict [file join $root netlist kag_bias.spice] $spec \
             [dict get $options --wiring] "" [dict get $options --tables]]

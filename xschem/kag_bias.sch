@@ -331,9 +331,9 @@ C {lab_pin.sym} 660 -550 0 1 {name=l10 sig_type=std_logic lab=VDP}
 C {lab_pin.sym} 600 -600 0 0 {name=l11 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 690 -600 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -600 0 0 {name=MH
-W=48
+W=12
 L=0.5
-nf=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -438,7 +438,7 @@ C {lab_pin.sym} 200 -450 0 1 {name=l33 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 200 -350 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 160 -400 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 200 -400 0 0 {name=RB
-L=16
+L=15.5
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}

@@ -82,6 +82,7 @@ run "garbled override"           2 "--override wants NAME {KEY VALUE ...} pairs"
 run "wake at an unknown corner"  2 "--corner xx is not one of tt, ss, ff, sf, fs" -- --wake --corner xx
 run "wake with a garbled temp"   2 "--temp is not a number: \"abc\"" -- --wake --corner ss --temp abc
 run "wake with a garbled VDD"    2 "--vdd is not a number: \"1.6x\"" -- --wake --corner ss --vdd 1.6x
+run "wake with unknown passives"  2 "--passives bad is not one of nom, typical, high, low" -- --wake --corner ss --passives bad
 
 # ------------------------------------------------------------------------------
 # Outputs and tables

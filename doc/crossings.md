@@ -66,25 +66,22 @@ crossing's model files included by hand, as for kag_eota. The post script
 `tclsh sizing/kag_bias.tcl --wake` at the crossing's process, temperature
 and supply.
 
-The prediction uses the passives that the sign-off corners pair with the
-transistor corner (high with ss and sf, low with ff and fs, typical with tt).
-At the two crossings whose passives oppose the transistors (ss, −40 °C,
-1.52 V, low and ff, 125 °C, 1.52 V, high) this is not the run's own resistor
-corner, so their wake error compares a wake with one resistor corner against
-a prediction made with the other.
+The prediction takes the crossing's own passives (`--passives`), so at the
+two crossings whose passives oppose the transistors (ss, −40 °C, 1.52 V, low
+and ff, 125 °C, 1.52 V, high) it uses the run's own resistor corner.
 
-The first run of the bench at the crossings found one point where the cell
-stopped meeting its wake row. At ff, −40 °C, 1.68 V, IB rose 7.9% over its
-final value 35 ns after PD's edge and then crept towards its final value
-while VDP sat 100 mV under VDD across the header MH (W = 12 µm then),
-entering its 2% band only after 256 ns against the 200 ns row. With the
-header widened to 48 µm, VDP sits 24 mV under VDD there and the same run
-shows no creep (IB within 0.3% of final from 100 ns on). RB was lengthened
-from 15 to 16 µm to bring the tt current back to 10 µA. The case is kept
-as the rows `t_bias_fast_cold` and `wake_err_fast_cold` of `signoff/bias.toml`.
-On the extracted cell that point still wakes in 236 ns, with CB1 and CB2
-creeping 2.4% at constant terminal voltages, and both rows stand in
-`signoff/pending` with their figures.
+The first run of the bench at the crossings found ff, −40 °C, 1.68 V waking
+in 256 ns against the 200 ns row, IB overshooting and then creeping towards
+its final value. A 48 µm header (12 µm before) removed the creep on the
+schematic but not on the extracted cell, where CB1 and CB2 crept 2.4% over
+600 ns while every node voltage stood still to six digits. The same deck
+integrated with gear showed no creep, and a trapezoidal run at reltol 1e-5
+a smaller one, so the creep came from the trapezoidal rule and not from the
+circuit. The bench now integrates with gear, the header is back at 12 µm
+(the wider one had raised every current by 3% and the supply current at fs,
+125 °C, 1.52 V to 252 µA), and RB is 15.5 µm, which keeps the tt current at
+10 µA. The case is kept as the rows `t_bias_fast_cold` and
+`wake_err_fast_cold` of `signoff/bias.toml`.
 
 The table gives the enabled currents of IB, IBT1 and CB1, XR's offset against
 the VREF pin and its ripple, the supply current enabled and in power-down,
@@ -100,21 +97,17 @@ in the last column but not shown.
 
 | crossing (process, °C, V, passives) | ib (µA) | ibt1 (µA) | cb1 (µA) | xr_offset (mV) | xr_ripple (mV) | idd (µA) | ipd (nA) | t_bias (ns) | t_bias_pred (ns) | wake_err (%) | rows missed |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, −40, 1.52, high | 6.59 | 6.64 | 9.29 | 0.22 | 0.813 | 156.9 | 0.0397 | 142.9 | 145.4 | 1.8 | none |
-| ff, 125, 1.52, low | 14.93 | 14.99 | 11.45 | 1.86 | 0.858 | 231.2 | 740 | 123.0 | 112.2 | −8.8 | none |
-| ff, −40, 1.68, low | 10.44 | 10.49 | 13.21 | 0.91 | 0.844 | 229.0 | 0.0695 | 102.2 | 104.3 | 2.1 | none |
-| ss, 125, 1.68, high | 10.38 | 10.43 | 8.90 | 0.69 | 0.828 | 173.9 | 33.5 | 174.3 | 151.7 | −13.0 | none |
-| ss, −40, 1.52, low | 9.39 | 9.45 | 12.06 | 0.59 | 0.851 | 212.6 | 0.0397 | 152.2 | 145.4 | −4.4 | none |
-| ff, 125, 1.52, high | 10.31 | 10.35 | 8.47 | 1.50 | 0.833 | 168.5 | 740 | 135.5 | 112.2 | −17.2 | none |
-| sf, −40, 1.52, high | 6.44 | 6.48 | 8.47 | 0.08 | 0.800 | 146.4 | 0.0406 | 147.3 | 154.1 | 4.6 | none |
-| fs, 125, 1.52, low | 15.63 | 15.71 | 12.85 | 3.47 | 0.868 | 252.1 | 1928 | 118.5 | 103.4 | −12.7 | bias_idd |
-| tt, 27, 1.6, nominal | 9.93 | 9.98 | 10.54 | 0.78 | 0.834 | 191.4 | 0.823 | 137.1 | 125.9 | −8.2 | none |
+| ss, −40, 1.52, high | 6.53 | 6.58 | 9.09 | 0.01 | 0.810 | 154.5 | 0.0397 | 150.0 | 144.5 | −3.6 | none |
+| ff, 125, 1.52, low | 14.81 | 14.88 | 11.13 | 1.53 | 0.855 | 227.2 | 522 | 138.5 | 112.6 | −18.7 | none |
+| ff, −40, 1.68, low | 10.48 | 10.52 | 13.00 | 0.76 | 0.836 | 227.1 | 0.0619 | 116.8 | 103.9 | −11.1 | none |
+| ss, 125, 1.68, high | 10.43 | 10.48 | 8.74 | 0.47 | 0.828 | 172.6 | 23.4 | 178.5 | 151.8 | −15.0 | none |
+| ss, −40, 1.52, low | 9.18 | 9.24 | 11.79 | 0.39 | 0.834 | 207.3 | 0.0397 | 109.7 | 112.9 | 2.9 | none |
+| ff, 125, 1.52, high | 10.34 | 10.38 | 8.28 | 1.04 | 0.834 | 166.8 | 522 | 177.2 | 137.4 | −22.4 | none |
+| sf, −40, 1.52, high | 6.38 | 6.42 | 8.28 | −0.51 | 0.778 | 144.0 | 0.0406 | 168.2 | 153.2 | −8.9 | none |
+| fs, 125, 1.52, low | 15.34 | 15.44 | 12.39 | 1.87 | 0.867 | 245.4 | 1368 | 136.1 | 103.9 | −23.6 | none |
+| tt, 27, 1.6, nominal | 9.95 | 10.00 | 10.35 | 0.59 | 0.831 | 189.5 | 0.557 | 154.5 | 125.6 | −18.7 | none |
 
-Every run printed all of its figures. No reference was dead and every
-prediction ran, within 17.2% of the simulated wake at every crossing.
-
-One crossing misses a row. At fs, 125 °C, 1.52 V with low passives the cell
-draws 252.1 µA enabled, 2.1 µA over the 250 µA that the rows hold at ff,
-125 °C, 1.68 V, and 1928 nA in power-down, the most of the nine and 72 nA
-under its limit. The miss stands in `signoff/pending` as
-`project:bias_idd_fs`.
+Every run printed all of its figures. No reference was dead, every
+prediction ran, and every crossing meets every row: the prediction lies
+within 24% of the simulated wake everywhere, and the highest supply current
+is 245.4 µA at fs, 125 °C, 1.52 V.
