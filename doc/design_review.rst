@@ -5,7 +5,8 @@ kagtune design review findings
 1. Findings
 ===========
 
-The table below lists each finding of the plan's review, its failing case, its
+The table below lists each finding of the plan's review, and R35 and R36 of
+the kag_bias step, with its failing case, its
 severity, the fix, and the test or run that covers it. Where nothing covers a
 finding yet, the row names the later step and its item in ``signoff/pending``.
 
@@ -379,6 +380,27 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
        beside them; the cells' held slow nodes are the kag_eota and kag_ddcc
        redesign steps, and the tile's wake rows, checked against the tool's
        prediction for the tile, are the tile step (``kagtune:spec:wake``)
+   * - R35
+     - VREF is a gates-only input, yet in power-down kag_bias ties XR and VR
+       to the VREF pin through transmission gates, so that the decoupled
+       nodes wake at their level; the pin then carries the gates' charge
+       and any load left on XR through the client's 10 kΩ
+     - low
+     - no DC path in either state: the EOTA's divider on XR is cut by its
+       own PD switch, as in the study cell and the bench's 174 kΩ stand-in,
+       and the gates open as PD falls, before the buffers draw any current
+     - bias_tran's ``t_bias`` and offset rows with VREF through 10 kΩ; the
+       pin's own excursion at PD's edges is written to ``bias_tran_v.txt``
+       but no row bounds it yet (``project:vref_kick``)
+   * - R36
+     - the trapezoidal rule let kag_bias's output currents creep by 2.4% over
+       600 ns at ff, −40 °C, 1.68 V with every node voltage still to six
+       digits, which read as a 236 to 256 ns wake against 200 ns
+     - medium
+     - bias_tran integrates with gear, under which the same deck shows no
+       creep; the wider header tried first was taken back
+     - the rows ``t_bias_fast_cold`` and ``wake_err_fast_cold`` at that
+       point, kept from the crossings run (``doc/crossings.md``, section 4)
 
 
 2. Cases of the second review
