@@ -216,43 +216,9 @@ set crossings {{ss -40 1.52} {ff 125 1.52}}
 # Resistors at the corners
 # --------------------------------------------------------------
 
-# The kit pairs its passive corners with typical transistors only, so
-# the corner's section is read and its passive files swapped, as
-# sign-off does.
 proc corner_models {corner} {
     global passives
-    set library [::kagtune::kit_file library]
-    set base [file dirname $library]
-    set lines {}
-    set inside 0
-    foreach line [split [::kagtune::read_text $library] \n] {
-        set line [string trim $line]
-        if {[regexp -nocase "^\\.lib\\s+$corner\$" $line]} {
-            set inside 1
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {[regexp -nocase {^\.endl} $line]} {
-            break
-        }
-        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> name]} {
-            lappend lines ".include [file join $base $name]"
-        } elseif {[string match .* $line]} {
-            lappend lines $line
-        }
-    }
-    if {!$inside} {
-        error "$library has no section $corner"
-    }
-    set side [dict get $passives $corner]
-    set text [join $lines \n]
-    if {$side ne "typical"} {
-        set text [string map [list res_nom res_$side cap_nom cap_$side \
-            res_typical__cap_typical res_${side}__cap_$side] $text]
-    }
-    return $text
+    return [::kagtune::corner_deck $corner [dict get $passives $corner]]
 }
 
 proc run_deck {path deck} {

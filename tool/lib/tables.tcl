@@ -147,15 +147,14 @@ proc ::kagtune::file_hash {path} {
 # need: its parameters, the FET parameter files, models_global and
 # models_fet. The legacy files of the section take about 8 s to load and
 # define none of the tabled devices, so they are left out.
-proc ::kagtune::model_lines {corner} {
+# The trimmed cards of one section of the kit's library, .lib lines kept.
+proc ::kagtune::section_lines {corner} {
     variable corners
     if {$corner ni $corners} {
         return -code error "corner $corner is not known (known: [join $corners {, }])"
     }
     set library [kit_file library]
-    set base [file dirname $library]
     set lines {}
-    set files {}
     set inside 0
     foreach line [split [read_text $library] \n] {
         set line [string trim $line]
@@ -167,8 +166,19 @@ proc ::kagtune::model_lines {corner} {
             continue
         }
         if {[regexp -nocase {^\.endl} $line]} {
-            break
+            return $lines
         }
+        lappend lines $line
+    }
+    return -code error "$library has no section $corner"
+}
+
+proc ::kagtune::model_lines {corner} {
+    set library [kit_file library]
+    set base [file dirname $library]
+    set lines {}
+    set files {}
+    foreach line [section_lines $corner] {
         if {[regexp -nocase {^\.param\s} $line]} {
             lappend lines $line
         } elseif {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> name]} {
@@ -182,15 +192,37 @@ proc ::kagtune::model_lines {corner} {
             }
         }
     }
-    if {!$inside} {
-        return -code error "$library has no section $corner"
-    }
     foreach needed [list models_fet.spice models_global.spice parameters_fet_$corner.spice] {
         if {[lsearch -glob $files */$needed] < 0} {
             return -code error "section $corner of $library includes no $needed"
         }
     }
     return [list $lines $files]
+}
+
+# Every model card of a corner's section, with its passive corner set as
+# SIDE (typical, high or low). The kit pairs its passive corners with
+# typical transistors only, so the section's passive files are swapped,
+# as sign-off does.
+proc ::kagtune::corner_deck {corner side} {
+    if {$side ni {typical high low}} {
+        return -code error "passive corner \"$side\" is not one of typical, high, low"
+    }
+    set base [file dirname [kit_file library]]
+    set lines {}
+    foreach line [section_lines $corner] {
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            lappend lines ".include [file join $base $name]"
+        } elseif {[string match .* $line]} {
+            lappend lines $line
+        }
+    }
+    set text [join $lines \n]
+    if {$side ne "typical"} {
+        set text [string map [list res_nom res_$side cap_nom cap_$side \
+            res_typical__cap_typical res_${side}__cap_$side] $text]
+    }
+    return $text
 }
 
 # sha256 of the library and of every file the corner's deck includes.

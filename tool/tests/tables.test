@@ -434,4 +434,25 @@ test tables-5.4 {a finish step that fails is reported with its last line} -body 
     list [dict get $results finish status] [dict get $results finish message]
 } -result {failed {collect: no sweep file}}
 
+# ------------------------------------------------------------------------------
+# Corner decks with their passives
+# ------------------------------------------------------------------------------
+
+test tables-6.1 {a corner's passives are swapped as sign-off pairs them} -body {
+    set deck [::kagtune::corner_deck ss high]
+    list [regexp {parameters_fet_ss\.spice} $deck] [regexp {parameters_res_high\.spice} $deck] \
+        [regexp {parameters_cap_high\.spice} $deck] [regexp {res_nom|cap_nom} $deck]
+} -result {1 1 1 0}
+
+test tables-6.2 {typical passives stay as the section has them} -body {
+    set deck [::kagtune::corner_deck ff typical]
+    list [regexp {parameters_fet_ff\.spice} $deck] [regexp {parameters_res_nom\.spice} $deck] \
+        [regexp {res_low} $deck]
+} -result {1 1 0}
+
+test tables-6.3 {an unknown passive corner or transistor corner is refused} -body {
+    list [catch {::kagtune::corner_deck ss medium} first] $first \
+        [catch {::kagtune::corner_deck nokit high} second] [string match "corner nokit is not known*" $second]
+} -result {1 {passive corner "medium" is not one of typical, high, low} 1 1}
+
 cleanupTests

@@ -61,7 +61,7 @@ of the nine crossings of section 2 with `sh benches/crossings_bias.sh`,
 and tabulated with
 `python3 benches/crossings_bias_table.py build/crossings_bias/figures.txt`,
 on 2026-12-23, outside CI. Each deck is the bench's own deck with the
-crossing's model files included by hand, as for kag_eota. The post script
+crossing's model files named one by one, as for kag_eota. The post script
 `checks/bias_tran.py` measured the wake and took the prediction from
 `tclsh sizing/kag_bias.tcl --wake` at the crossing's process, temperature
 and supply.
