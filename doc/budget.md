@@ -5,27 +5,28 @@
 CI must end within 60 minutes on a 2-core machine, fault runs included. The
 stage times below come from one run of `.ci/run` on a clean clone with an
 empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-23 at
-commit 1fa83d9 (kag_bias laid out, with its bias_tran rows and start-up
+commit 561d1ce (kag_bias laid out, with its bias_tran rows and start-up
 fault). The machine ran other jobs on its other cores at the same time. Each
-stage prints its own elapsed time. The whole run took 22 minutes.
+stage prints its own elapsed time, and signoff prints the time of each of
+its groups. The whole run took 16.6 minutes.
 
 | stage | content | time (s) |
 |---|---|---|
-| install | apt packages present, tool check, KLayout module check | 4 |
-| test-tool | tcltest of the tool (THD and wake included), the device tables built from nothing at 5 corners and 3 temperatures | 147 |
-| test-checks | sizing reruns and schematic compare (kag_eota, kag_ddcc, and kag_bias with its 45 points and three operating points, about 50 s), the four layouts, prediction checks, case runners (kag_bias's sizing refusals about 155 s, bias_tran's cases and stand-in about 10 s), guard-ring unit tests | 590 |
-| check-ring | ring check on the GDS of kag_eota and kag_ddcc | 34 |
-| signoff: drc, lvs, pex, rebuilt, lock | four cells, nine rebuilt views | 57 |
-| signoff: spec | eota_ac, eota_r, eota_share, eota_lin, ddcc_ac (5 points), ddcc_thd (3 points) and bias_tran (4 points) at their rows' corners, extracted | 363 |
-| signoff: faults | nfet table for a pfet, Rconv halved, the two guard rings opened, THD bins shifted, start-up device removed | 183 |
-| total | | 1318 |
+| install | apt packages present, tool check, KLayout module check | 3 |
+| test-tool | tcltest of the tool (THD, wake and corner decks included), the device tables built from nothing at 5 corners and 3 temperatures | 106 |
+| test-checks | sizing reruns and schematic compare (kag_eota, kag_ddcc, and kag_bias with its 45 points and its operating points), the four layouts, prediction checks, case runners (kag_bias's sizing refusals, bias_tran's cases and stand-in), guard-ring unit tests | 425 |
+| check-ring | ring check on the GDS of kag_eota and kag_ddcc | 28 |
+| signoff: drc, lvs, pex, rebuilt, lock | four cells, nine rebuilt views, side by side | 12 |
+| signoff: spec | eota_ac, eota_r, eota_share, eota_lin, ddcc_ac (5 points), ddcc_thd (3 points) and bias_tran (4 points) at their rows' corners, extracted | 272 |
+| signoff: faults | nfet table for a pfet, Rconv halved, the two guard rings opened, THD bins shifted, start-up device removed | 161 |
+| signoff stage in all | the groups above with the layouts and rebuilt views that the make target builds first | 434 |
+| total | | 996 |
 
-Against the run at commit c199fc4 (1196 s), kag_bias added about 2 minutes:
-its sizing in check-sizing, its refusal cases (most of the time, four cases
-solving all 45 points before their output is refused), its layout, and four
-bias_tran runs with their post script and the tool's prediction. The spec
-and fault stages were shorter than in that run, as the other jobs on the
-machine differed.
+The run at commit c199fc4 took 1196 s on a busier machine. A run at commit
+1fa83d9, with kag_bias but before its bench integrated with gear, took
+1318 s. A run at commit 561d1ce with a second CI run sharing the same two
+cores for its first 20 minutes took 1674 s, which shows how far the stage
+times move with the load on the machine.
 
 ## 2. One run of each bench kind
 
