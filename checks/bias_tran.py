@@ -49,7 +49,6 @@ SUPPLY = "i(vmdd)"
 REFERENCE = "v(vref)"
 FINALS = tuple(final for _, final, _ in CURRENTS + VOLTAGES)
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 PREDICTION = re.compile(r"^(t_bias_pred_ns)\s*=\s*(\S+)\s*$")
 
 
@@ -58,20 +57,7 @@ PREDICTION = re.compile(r"^(t_bias_pred_ns)\s*=\s*(\S+)\s*$")
 # ------------------------------------------------------------------------------
 
 def read_finals(path):
-    values = {}
-    for where, text in post.read_lines(path):
-        name = re.split(r"[\s=]", text, maxsplit=1)[0]
-        if name not in FINALS:
-            continue
-        name, value = post.figure(where, text, FIGURE, name)
-        if name in values:
-            raise post.Unusable(f"{where}: {name} printed twice")
-        values[name] = value
-
-    missing = [name for name in FINALS if name not in values]
-    if missing:
-        raise post.Unusable(f"{path}: no {', '.join(missing)}")
-    return values
+    return post.read_named(path, FINALS)
 
 
 # Columns by the header that wrdata writes with wr_vecnames. Lines opening

@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -23,7 +22,6 @@ CX = "cx_v2_ff"
 # and stays out of the share.
 ERRORS = ("gain_err_ddcc2_pct", "gain_err_v2_pct")
 NAMES = (THETA, CX) + ERRORS
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 REFUSAL = "output does not follow the inputs"
 
 
@@ -32,22 +30,7 @@ REFUSAL = "output does not follow the inputs"
 # ------------------------------------------------------------------------------
 
 def read_figures(path):
-    values = {}
-    for where, text in post.read_lines(path):
-        if REFUSAL in text:
-            raise post.Refused(f"{where}: the bench printed no figures: {text!r}")
-        name = re.split(r"[\s=]", text, maxsplit=1)[0]
-        if name not in NAMES:
-            continue
-        name, value = post.figure(where, text, FIGURE, name)
-        if name in values:
-            raise post.Unusable(f"{where}: {name} printed twice")
-        values[name] = value
-
-    missing = [name for name in NAMES if name not in values]
-    if missing:
-        raise post.Unusable(f"{path}: no {', '.join(missing)}")
-    return values
+    return post.read_named(path, NAMES, REFUSAL)
 
 
 # The greatest magnitude keeps its own sign; on a tie the first listed wins.

@@ -62,6 +62,30 @@ def figure(where, text, pattern, form, kind="number", positive=False):
     return match.group(1), value
 
 
+# NAME = value lines for each of names, each printed once; a line holding
+# refusal, where one is given, is the bench's own refusal.
+NAMED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_named(path, names, refusal=None):
+    values = {}
+    for where, text in read_lines(path):
+        if refusal is not None and refusal in text:
+            raise Refused(f"{where}: the bench printed no figures: {text!r}")
+        name = re.split(r"[\s=]", text, maxsplit=1)[0]
+        if name not in names:
+            continue
+        name, value = figure(where, text, NAMED, name)
+        if name in values:
+            raise Unusable(f"{where}: {name} printed twice")
+        values[name] = value
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise Unusable(f"{path}: no {', '.join(missing)}")
+    return values
+
+
 # PREFIX0 to PREFIXn, n = points - 1, each printed once
 def read_points(path, prefix, points, quantity, kind, positive=False):
     pattern = re.compile(rf"^{re.escape(prefix)}(\d+)\s*=\s*(\S+)\s*$")
