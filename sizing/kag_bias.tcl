@@ -366,11 +366,8 @@ proc wake_spec {corner temp vdd resistors path} {
             -id_w [density ML1$side $iflat]]}]
         set level(D2$side) $level(D1$side)
     }
-    set level(XR) $level(XR)
-    set level(VR) $level(VR)
 
     global root
-    set nodes [dict create]
     set channel [open $path w]
     puts $channel "corner $corner $temp $vdd"
     foreach line [split [::kagtune::read_text [file join $root netlist kag_bias.spice]] \n] {
