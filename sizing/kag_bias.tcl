@@ -572,6 +572,7 @@ dict for {name output} $outputs {
     }
     say $line
 }
+say "\nThese clients are the pins of the resized cells, which are not built. The delivered kag_eota takes no bias current, and the delivered kag_ddcc takes a fixed 12 or 20 uA at IB, which these outputs do not serve: into that pin they lose their headroom at 1.52 V, and the joined cells' supply current fails the 2 mA row at ff, 125 C, 1.68 V."
 
 # --------------------------------------------------------------
 # Simulated operating point

@@ -89,8 +89,9 @@ if {[dict get $options --schematics]} {
 # Uses and points
 # --------------------------------------------------------------
 
-# Tail reference current of each use, from the bench until kag_bias
-# exists. DDCC1 takes V1 = IN, V2 = X, V3 = XR; DDCC2 doubles IN.
+# Tail reference current of each use, fixed as on the benches, because
+# kag_bias does not feed this IB input. DDCC1 takes V1 = IN, V2 = X,
+# V3 = XR; DDCC2 doubles IN.
 set uses {
     ddcc1 {ib 12e-6 v1 vref v2 x0 v3 x0 out 1}
     ddcc2 {ib 20e-6 v1 vref v2 vref v3 vref out 2}

@@ -578,6 +578,8 @@ puts $report [format "| Rconv | | %.1f ohm |" [dict get $nominal rconv]]
 puts $report [format "| degeneration RD | | %.1f ohm |" [dict get $nominal rd]]
 puts $report [format "| XR, VCN1, VCN2 | | %.3f, %.3f, %.3f V |" [dict get $nominal xr] [dict get $nominal vcn1] \
     [dict get $nominal vcn2]]
+puts $report [format "\nkag_eota sets XR from its own divider (%.3f V at tt); it must not be tied to kag_bias's XR." \
+    [dict get $nominal xr]]
 puts $report "\n## 2. Tuning curve\n"
 puts $report "Each point is predicted from the V-to-I, the tail mirror and the degenerated input pairs.\n"
 puts $report "| VC (V) | reference (uA) | tail device (uA) | gm input (uS) | Gm (uS) | R (ohm) | IDD (uA) |"

@@ -35,4 +35,9 @@ kag_bias's bias_tran bench, at the crossings of the plan, outside CI
 (`doc/crossings.md`).
 
 The bench decks run VREF at 0.46 VDD, fed through 10 kΩ. kag_bias accepts
-0.40 to 0.55 VDD; the resized kag_eota and kag_ddcc settle the level.
+0.40 to 0.55 VDD; the resized kag_eota and kag_ddcc settle the level. XR
+follows VREF within 5 mV at the report's points (kag_bias sizing report);
+towards 0.55 VDD at the sf corners its offset fails that bar.
+
+kag_eota sets XR from its own divider (1.034 V at tt); it must not be tied to
+kag_bias's XR.

@@ -74,6 +74,8 @@ Each output's device keeps VDS - VDSAT of at least 50 mV with its client diode's
 | CB1 | DDCC1 CB | flat | 10.0 | 1 | +82 at 0.28 V | +163 at 0.47 V |
 | CB2 | DDCC2 CB | flat | 10.0 | 1 | +82 at 0.28 V | +163 at 0.47 V |
 
+These clients are the pins of the resized cells, which are not built. The delivered kag_eota takes no bias current, and the delivered kag_ddcc takes a fixed 12 or 20 uA at IB, which these outputs do not serve: into that pin they lose their headroom at 1.52 V, and the joined cells' supply current fails the 2 mA row at ff, 125 C, 1.68 V.
+
 ## Simulated operating point (ngspice, schematic netlist, bench loads)
 
 The tables' currents against ngspice at the same points (bar 15%, the plan's bar on the tool's predictions).

@@ -208,4 +208,4 @@ V2 is 60 fF (68 fF extracted) against the 30 fF budget: the 40 µm input devices
 The benches feed IB at a fixed 12 and 20 µA at every temperature. The
 plan's β-multiplier gives about 1.5 times its 27 °C current at 125 °C,
 which would raise the loop's unity gain at ff, 125 °C, where the lag
-misses; the figures here do not count it until kag_bias exists.
+misses; kag_bias does not feed this IB input (see its report).

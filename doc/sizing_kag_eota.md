@@ -14,6 +14,8 @@ The arctan law for a typical span of 80 degrees gives the targets below; the pre
 | degeneration RD | | 1938.6 ohm |
 | XR, VCN1, VCN2 | | 1.034, 1.435, 1.317 V |
 
+kag_eota sets XR from its own divider (1.034 V at tt); it must not be tied to kag_bias's XR.
+
 ## 2. Tuning curve
 
 Each point is predicted from the V-to-I, the tail mirror and the degenerated input pairs.
@@ -174,7 +176,7 @@ The least VDS - VDSAT of each saturated device over VC_lo and VC_hi and X at X0 
 
 ## 8. Headroom budget from the tables
 
-This section comes from the run of sizing/kag_eota.tcl (make sizing) on 2026-12-22 23:43 UTC. The margin of each device is VDS - VDSAT - 50 mV, with every level read from the corner tables at the device's own current, finger width and VSB. The currents come from the bias model of sections 2 and 3. Under a swing the pair's current divides as the tables and RD set it, with S1 - S2 equal to RD times the current in RD. X sits at X0 = XR and at X0 +- 216 mV. Y is the open level of RA and RB moved by OTA1's output current through Rconv, and spans 0.753 to 1.275 V over the 45 points. VC takes both ends of the window, and the passives are paired to the transistors as in section 3.
+This section comes from the run of sizing/kag_eota.tcl (make sizing) on 2026-12-23 15:13 UTC. The margin of each device is VDS - VDSAT - 50 mV, with every level read from the corner tables at the device's own current, finger width and VSB. The currents come from the bias model of sections 2 and 3. Under a swing the pair's current divides as the tables and RD set it, with S1 - S2 equal to RD times the current in RD. X sits at X0 = XR and at X0 +- 216 mV. Y is the open level of RA and RB moved by OTA1's output current through Rconv, and spans 0.753 to 1.275 V over the 45 points. VC takes both ends of the window, and the passives are paired to the transistors as in section 3.
 
 M8 shares M7's gate, so the current of M8 and M6 is read at M7's VSG and M8's own VSD instead of being copied from M1, because M7 runs near or in triode. The cascodes and M7 are read at their own VDS, the pair at VDS 0.3 V as in the bias model. MPV and MNB keep the bias model's readings. MPV, MNB and MPCB are diodes, so their VDS is their VGS. Switch drops come from each switch's current at the tables' first VDS line.
 
