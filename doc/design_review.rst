@@ -256,10 +256,12 @@ finding yet, the row names the later step and its item in ``signoff/pending``.
      - X0 = XR = VREF with DDCC1 paired (V1, V2), (V3, FB), each pair
        ±125 mV; one VREF for both cells, no level shift between them
      - ``sizing/kag_bias.tcl`` refuses a VREF outside 0.40 to 0.55·VDD (a case
-       in ``tests/sizing_bias``), and bias_tran runs at 0.46·VDD; the level
-       itself is settled with the resized kag_eota in the kag_eota redesign
-       step, in both cells' sizing at the 1.52 V crossings and the offset row
-       of R29
+       in ``tests/sizing_bias``), and bias_tran runs at 0.46·VDD; its sizing
+       report's offset table runs XR and VR at both ends of that range at the
+       four 1.52 V crossings and ff 125 °C 1.68 V, and misses at 0.55·VDD,
+       sf −40 °C 1.52 V (``project:vref_range``); the level itself is settled
+       with the resized kag_eota in the kag_eota redesign step, in both
+       cells' sizing at the 1.52 V crossings and the offset row of R29
    * - R26
      - the EOTA's inductive angle cancels DDCC2's lag: with θ = φ_R = 7° the
        deviation over x = 0.35 to 2.9 is 0.11 dB, against 0.56 dB for θ alone

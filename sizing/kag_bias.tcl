@@ -661,7 +661,7 @@ if {[dict get $options --margins]} {
     say "| point | VREF / VDD | XR offset | VR offset |"
     say "|---|---|---|---|"
     set offset_misses 0
-    foreach point [concat $crossings [list {ff 125 1.68}]] {
+    foreach point {{ss -40 1.52} {ff 125 1.52} {sf -40 1.52} {fs 125 1.52} {ff 125 1.68}} {
         foreach share $vref_range {
             set name "[join $point _]_$share"
             if {[catch {run_deck [file join $out op_$name.spice] [op_deck $point $share]} text]} {

@@ -36,8 +36,9 @@ kag_bias's bias_tran bench, at the crossings of the plan, outside CI
 
 The bench decks run VREF at 0.46 VDD, fed through 10 kΩ. kag_bias accepts
 0.40 to 0.55 VDD; the resized kag_eota and kag_ddcc settle the level. XR
-follows VREF within 5 mV at the report's points (kag_bias sizing report);
-towards 0.55 VDD at the sf corners its offset fails that bar.
+follows VREF within 5 mV at the points of the kag_bias sizing report, except
+towards 0.55 VDD at the sf corners, where its offset fails that bar
+(`project:vref_range` in `signoff/pending`).
 
-kag_eota sets XR from its own divider (1.034 V at tt); it must not be tied to
-kag_bias's XR.
+kag_eota sets XR from its own divider (1.034 V at tt, section 1 of the
+kag_eota sizing report); it must not be tied to kag_bias's XR.

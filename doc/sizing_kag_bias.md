@@ -96,10 +96,14 @@ XR and VR against the VREF pin at both ends of the VREF range (mV; bar 5). The b
 | ss -40 1.52 | 0.55 | -1.74 | -1.75 |
 | ff 125 1.52 | 0.40 | +1.95 | +0.82 |
 | ff 125 1.52 | 0.55 | +0.85 | +0.32 |
+| sf -40 1.52 | 0.40 | +0.29 | -0.11 |
+| sf -40 1.52 | 0.55 | -23.42 | -20.43 |
+| fs 125 1.52 | 0.40 | +2.63 | +0.89 |
+| fs 125 1.52 | 0.55 | +1.35 | +0.34 |
 | ff 125 1.68 | 0.40 | +2.04 | +1.04 |
 | ff 125 1.68 | 0.55 | +0.87 | +0.53 |
 
-offset_misses = 0
+offset_misses = 2
 
 VDS - VDSAT of each saturated device at the 1.52 V crossings (mV; bar 50). Switches sit in triode and clamps and start-up devices are off by design; MOS capacitors are left out.
 
